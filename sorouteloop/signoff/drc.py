@@ -1,0 +1,67 @@
+"""Kit DRC sign-off: the kit's run_drc.py (full deck, --no_density) and a count from its report."""
+from __future__ import annotations
+
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from sorouteloop import kit
+
+
+CRASH_RETRIES = 2
+
+
+@dataclass
+class DrcResult:
+    gds: Path
+    top: str
+    errors: int
+    by_rule: dict[str, int] = field(default_factory=dict)
+    report: Path | None = None
+
+    @property
+    def clean(self) -> bool:
+        return self.errors == 0
+
+    def summary(self) -> str:
+        rules = ", ".join(f"{r}: {n}" for r, n in sorted(self.by_rule.items()))
+        return f"{self.top}: {self.errors} DRC error(s)" + (f" ({rules})" if rules else "")
+
+
+def count_lyrdb(path: Path) -> dict[str, int]:
+    """Items per rule in a KLayout report database."""
+    import klayout.rdb as rdb
+
+    db = rdb.ReportDatabase("drc")
+    db.load(str(path))
+    counts: dict[str, int] = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def run(gds: Path, top: str, run_dir: Path, mode: str = "full") -> DrcResult:
+    """Run the kit's DRC on ``gds`` (top cell ``top``) into ``run_dir``; count the report's items.
+
+    The runner exits 1 on violations: the count from the report is what decides, and a run that
+    writes no report is an error, never a pass. KLayout's multi-threaded deck has been seen to
+    crash (exit 11) under load; such a run is repeated, never counted."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [kit.klayout_python(), str(kit.drc_runner()), f"--path={gds}", f"--topcell={top}",
+           "--no_density", f"--run_dir={run_dir}"]
+    for attempt in range(1, CRASH_RETRIES + 2):
+        for old in run_dir.glob("*.lyrdb"):  # a stale report must never count
+            old.unlink()
+        proc = subprocess.run(cmd, capture_output=True, text=True, env=kit.env())
+        log = proc.stdout + proc.stderr
+        (run_dir / "run_drc.log").write_text(log)
+        crashed = "Traceback" in log
+        reports = sorted(run_dir.glob(f"*_{top}_{mode}.lyrdb"))
+        if reports and not crashed:
+            by_rule = count_lyrdb(reports[-1])
+            return DrcResult(Path(gds), top, sum(by_rule.values()), by_rule, reports[-1])
+    tail = log.strip().splitlines()[-2:]
+    raise RuntimeError(f"kit DRC did not finish for {top} ({attempt} tries, log {run_dir}/run_drc.log): "
+                       + " | ".join(t[:200] for t in tail))
