@@ -10,7 +10,7 @@ import gdstk
 
 from sorouteloop.layout import cells
 from sorouteloop.layout.geom import CELL_H, CellDraw
-from sorouteloop.rules import LIB
+from sorouteloop.rules import LAYER, LIB
 
 TAP = "sorl_tap_1"
 
@@ -38,7 +38,19 @@ def between_taps(name: str, cd: CellDraw | None = None) -> tuple[gdstk.Library, 
     for c in (tap, cell, tap):
         top.add(gdstk.Reference(c.cell, (x, 0)))
         x += c.width
+    copy_pins(top, cell, tap.width)
     return _library(top, cache), top.name, tap.width
+
+
+def copy_pins(top: gdstk.Cell, cd: CellDraw, dx: float) -> None:
+    """Repeat the cell's pins (pin shape + text, one per net) at the top, so the extracted top
+    has the cell's ports under their names."""
+    for net, shapes in cd.pins.items():
+        metal, b = shapes[0]
+        num, dt = LAYER[f"{metal}.pin"]
+        top.add(gdstk.rectangle((b.x0 + dx, b.y0), (b.x1 + dx, b.y1), layer=num, datatype=dt))
+        num, dt = LAYER[f"{metal}.text"]
+        top.add(gdstk.Label(net, (b.cx + dx, b.cy), layer=num, texttype=dt))
 
 
 # orientation -> (x_reflection, rotation, reference x offset in cell widths, y offset in rows)

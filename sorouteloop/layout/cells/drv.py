@@ -26,6 +26,11 @@ class DrvParams:
     nf2: int = 1        # stage-2 fingers in the upper half
     nf2b: int = 0       # stage-2 fingers in the lower half, right of stage 1 (needs nf2 >= 2)
 
+    def schematic_values(self) -> dict:
+        nf2 = self.nf2 + self.nf2b
+        return {"wn1_tot": self.wn1 * self.nf1, "wp1_tot": self.wp1 * self.nf1, "nf1": self.nf1,
+                "wn2_tot": self.wn2 * nf2, "wp2_tot": self.wp2 * nf2, "nf2_tot": nf2}
+
     def check(self) -> None:
         for name in ("nf1", "nf2"):
             if getattr(self, name) < 1:

@@ -12,6 +12,9 @@ from sorouteloop.rules import LIB, snap
 class FillParams:
     sites: int = 1
 
+    def schematic_values(self) -> dict:
+        return {}
+
 
 def draw(name: str, p: FillParams = FillParams()) -> CellDraw:
     cd = CellDraw(name, snap(p.sites * LIB["site_w"]))

@@ -16,6 +16,9 @@ from sorouteloop.rules import LIB, R, require_min, snap, snap_up
 class TapParams:
     sites: int = 2
 
+    def schematic_values(self) -> dict:
+        return {}
+
 
 def draw(name: str, p: TapParams = TapParams()) -> CellDraw:
     w = snap(p.sites * LIB["site_w"])
