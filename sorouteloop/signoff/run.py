@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from sorouteloop import schematics
+from sorouteloop import kit, schematics
 from sorouteloop.extract import magic
 from sorouteloop.layout import cells
 from sorouteloop.signoff import assemble, dc, drc, lvs
@@ -114,6 +114,7 @@ def check_array(names: list[str], root: Path = BUILD / "signoff") -> CellReport:
 
 
 def run(names: list[str] | None = None, jobs: int = 2, root: Path = BUILD / "signoff") -> list[CellReport]:
+    kit.root()
     names = names or list(cells.CELLS)
     for n in names:
         cells.spec(n)

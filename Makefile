@@ -1,0 +1,51 @@
+# sorouteloop: build and sign off the library.
+#   make        set up .venv, build every cell, sign off (kit DRC, LVS, post-layout sim), print a summary
+#   make test   the full test suite (what CI runs)
+SHELL      := /bin/bash
+PYTHON     ?= python3
+VENV       := .venv
+PY         := $(VENV)/bin/python
+JOBS       ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHONDONTWRITEBYTECODE := 1
+TOOLS      := magic netgen ngspice iverilog vvp klayout
+
+.PHONY: all venv check-tools gds signoff test bench rules png clean
+
+all: signoff
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else "need Python 3.11 for the venv (set PYTHON=...)")'
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	$(PY) -m pip install -q --no-deps -e .
+	@touch $@
+
+venv: $(VENV)/.installed
+
+check-tools:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t (install it or put it on PATH)"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "kit not found: $(PDK_ROOT)/$(PDK) (set PDK_ROOT)"; exit 1; }
+
+gds: venv check-tools
+	$(PY) -m sorouteloop gds
+
+signoff: venv check-tools
+	$(PY) -m sorouteloop signoff --jobs $(JOBS)
+
+png: venv
+	$(PY) -m sorouteloop png
+
+test: venv check-tools
+	$(PY) -m pytest -q -rs
+
+bench: venv check-tools
+	$(PY) -m sorouteloop bench drivers
+
+rules: venv
+	$(PY) -m sorouteloop.rules.make_table
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from sorouteloop.cli import main
+
+sys.exit(main())

@@ -1,0 +1,63 @@
+"""Command line: ``python -m sorouteloop <command> ...`` (or the ``sorouteloop`` script).
+
+Commands: gds, png, signoff. Errors of set-up or input (kit, tool, rule, unknown cell or
+parameter) print one line and exit 2.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from sorouteloop.kit import KitError
+from sorouteloop.rules import RuleError
+
+
+def _gds(args) -> int:
+    from sorouteloop.layout import cells
+    from sorouteloop.signoff.run import write_gds
+    for p in write_gds(args.cells or list(cells.CELLS)):
+        print(p)
+    return 0
+
+
+def _png(args) -> int:
+    from sorouteloop.layout import cells
+    from sorouteloop.views.plot import plot_cell
+    for n in args.cells or list(cells.CELLS):
+        print(plot_cell(cells.draw(n).cell, Path("build/png") / f"{n}.png"))
+    return 0
+
+
+def _signoff(args) -> int:
+    from sorouteloop.signoff import run
+    return run.main(args.rest)
+
+
+COMMANDS = {
+    "gds": (_gds, "write build/gds/<cell>.gds"),
+    "png": (_png, "write build/png/<cell>.png (layout pictures)"),
+    "signoff": (_signoff, "kit DRC, LVS and post-layout simulation of the library"),
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    ap = argparse.ArgumentParser(prog="sorouteloop")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, (_, help_) in COMMANDS.items():
+        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff",))
+        if name == "signoff":
+            p.add_argument("rest", nargs=argparse.REMAINDER)
+        else:
+            p.add_argument("cells", nargs="*")
+    args = ap.parse_args(argv)
+    try:
+        return COMMANDS[args.cmd][0](args)
+    except (KitError, RuleError, ValueError) as exc:
+        print(f"sorouteloop {args.cmd}: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+"""The sign-off of every cell (kit DRC, KLayout + Netgen LVS, post-layout sim vs Verilog at typ
+and slow, DC test of tap/fill) and of the abutment array."""
+import pytest
+
+from sorouteloop.layout import cells
+from sorouteloop.signoff import run
+
+
+@pytest.fixture(scope="session")
+def reports(tmp_path_factory, jobs):
+    root = tmp_path_factory.mktemp("signoff")
+    reps = run.run(None, jobs, root)
+    print(run.table(reps))
+    return {r.cell: r for r in reps}
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS) + ["abutment_array"])
+def test_cell_signed_off(reports, name):
+    rep = reports[name]
+    assert "error" not in rep.checks, rep.checks["error"]
+    assert rep.checks.get("drc") == "ok", rep.checks
+    spec = cells.CELLS.get(name)
+    if spec and spec.kind == "logic":
+        for check in ("lvs_klayout", "lvs_netgen", "sim_typ", "sim_slow"):
+            assert rep.checks.get(check) == "ok", (check, rep.checks.get(check))
+    elif spec:
+        assert rep.checks.get("dc") == "ok", rep.checks
