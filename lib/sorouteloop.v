@@ -1,6 +1,10 @@
-// sorouteloop: behavioural Verilog models of the library's cells (hand-written).
+// sorouteloop: behavioural Verilog models of the library's cells (hand-written; this file joins
+// sorouteloop/views/verilog/*.v, regenerate with `python -m sorouteloop.views.verilog_lib`).
 // Power pins (VDD, VSS) are not modelled, as in the kit's sg13g2_stdcell.v.
 `timescale 1ns/10ps
+
+// ==== base.v ====
+// Tap, fill and track drivers: hand-written behavioural models.
 
 // ---- tap and fill: no logic ----------------------------------------------------------------
 `celldefine

@@ -55,3 +55,18 @@ def test_unknown_cell_and_parameter():
         cells.draw("sorl_nope")
     with pytest.raises(cells.CellError, match="unknown parameter"):
         cells.draw("sorl_drv_1", wn9=1.0)
+
+
+def test_verilog_library_is_current():
+    from sorouteloop.views import verilog_lib
+    assert verilog_lib.LIB_FILE.read_text() == verilog_lib.text(), \
+        "lib/sorouteloop.v is stale: python -m sorouteloop.views.verilog_lib"
+
+
+def test_every_cell_has_schematic_and_model():
+    from sorouteloop import schematics
+    from sorouteloop.views import verilog_lib
+    text = verilog_lib.text()
+    for name in cells.CELLS:
+        assert f".SUBCKT {name} " in schematics.render(name)
+        assert f"module {name} (" in text, name

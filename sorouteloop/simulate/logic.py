@@ -18,7 +18,6 @@ from sorouteloop.extract.magic import subckt_ports
 from sorouteloop.rules import LIB
 from sorouteloop.simulate import ngspice
 
-VERILOG_LIB = Path(__file__).resolve().parents[2] / "lib" / "sorouteloop.v"
 
 
 @dataclass
@@ -112,7 +111,10 @@ def run_verilog(module: str, stim: Stimulus, work: Path, sources: list[Path] | N
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "tb.v"
     tb.write_text(verilog_testbench(module, stim))
-    srcs = [str(s) for s in (sources or [VERILOG_LIB])]
+    if sources is None:
+        from sorouteloop.views import verilog_lib
+        sources = verilog_lib.sources()
+    srcs = [str(s) for s in sources]
     exe = work / "tb.vvp"
     comp = subprocess.run([kit.tool("iverilog"), "-o", str(exe), str(tb), *srcs], capture_output=True, text=True)
     if comp.returncode != 0:

@@ -1,45 +1,42 @@
 """The cell registry: name -> generator, parameter class, schematic template.
 
-Each cell's chosen sizes live in ``params/<cell>.json`` (written back by the sizing loop); a value
-missing there takes the parameter class's default.
+Every module of this package that defines ``SPECS`` (a list of ``Spec``) adds its cells; the order
+of the library is the order of ``FAMILIES`` and then of each module's list. Each cell's chosen sizes
+live in ``params/<cell>.json`` (written back by the sizing loop); a value missing there takes the
+parameter class's default.
 """
 from __future__ import annotations
 
 import dataclasses
+import importlib
 import json
-from dataclasses import dataclass
+import pkgutil
 from pathlib import Path
-from typing import Any, Callable
+from typing import Any
 
-from sorouteloop.layout.cells import drv, fill, tap
 from sorouteloop.layout.geom import CellDraw
+from sorouteloop.layout.spec import CellError, Spec
+
+__all__ = ["CELLS", "SPECS", "CellError", "Spec", "draw", "params", "spec"]
 
 PARAMS_DIR = Path(__file__).with_name("params")
 
 
-@dataclass(frozen=True)
-class Spec:
-    name: str
-    draw: Callable[..., CellDraw]
-    params: type
-    schematic: str           # template in sorouteloop/schematics/
-    kind: str = "logic"      # logic | tap | fill
+# families first in this order, then any other module of the package (alphabetical)
+FAMILIES = ["tap", "fill", "drv", "cfgbit", "mux", "rx"]
 
 
-SPECS = [
-    Spec("sorl_tap_1", tap.draw, tap.TapParams, "sorl_tap.spice", "tap"),
-    Spec("sorl_fill_1", fill.draw, fill.FillParams, "sorl_fill.spice", "fill"),
-    Spec("sorl_fill_2", fill.draw, fill.FillParams, "sorl_fill.spice", "fill"),
-    Spec("sorl_fill_4", fill.draw, fill.FillParams, "sorl_fill.spice", "fill"),
-    Spec("sorl_drv_1", drv.draw, drv.DrvParams, "sorl_drv.spice"),
-    Spec("sorl_drv_2", drv.draw, drv.DrvParams, "sorl_drv.spice"),
-    Spec("sorl_drv_4", drv.draw, drv.DrvParams, "sorl_drv.spice"),
-]
+def _discover() -> list[Spec]:
+    found = sorted(m.name for m in pkgutil.iter_modules(__path__) if not m.name.startswith("_"))
+    order = [f for f in FAMILIES if f in found] + [m for m in found if m not in FAMILIES]
+    specs: list[Spec] = []
+    for mod in order:
+        specs += getattr(importlib.import_module(f"{__name__}.{mod}"), "SPECS", [])
+    return specs
+
+
+SPECS = _discover()
 CELLS = {s.name: s for s in SPECS}
-
-
-class CellError(ValueError):
-    """Unknown cell or parameter."""
 
 
 def spec(name: str) -> Spec:

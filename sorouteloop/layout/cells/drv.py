@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from sorouteloop.layout import mos
+from sorouteloop.layout.spec import Spec
 from sorouteloop.layout.geom import CellDraw
 from sorouteloop.layout.template import PLAN, frame, width_for
 from sorouteloop.rules import LIB, R, RuleError, snap
@@ -102,3 +103,6 @@ def draw(name: str, p: DrvParams = DrvParams()) -> CellDraw:
     cd.width = width_for(max(max(right) + PLAN.edge_act, pin.x1 + PLAN.edge_m1, xs + R["Mn.a"]))
     frame(cd)
     return cd
+
+
+SPECS = [Spec(f"sorl_drv_{n}", draw, DrvParams, "sorl_drv.spice") for n in (1, 2, 4)]

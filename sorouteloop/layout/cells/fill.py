@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from sorouteloop.layout.spec import Spec
 from sorouteloop.layout.geom import CellDraw
 from sorouteloop.layout.template import frame
 from sorouteloop.rules import LIB, snap
@@ -20,3 +21,6 @@ def draw(name: str, p: FillParams = FillParams()) -> CellDraw:
     cd = CellDraw(name, snap(p.sites * LIB["site_w"]))
     frame(cd)
     return cd
+
+
+SPECS = [Spec(f"sorl_fill_{n}", draw, FillParams, "sorl_fill.spice", "fill") for n in (1, 2, 4)]

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from sorouteloop.layout.spec import Spec
 from sorouteloop.layout.geom import CELL_H, CellDraw, half_y
 from sorouteloop.layout.template import PLAN, frame
 from sorouteloop.rules import LIB, R, require_min, snap, snap_up
@@ -60,6 +61,9 @@ def draw(name: str, p: TapParams = TapParams()) -> CellDraw:
         cd.rect("Via1", x - R["V1.a"] / 2, y - R["V1.a"] / 2, x + R["V1.a"] / 2, y + R["V1.a"] / 2)
     cd.rect("Metal2", x - R["Mn.a"] / 2, 0, x + R["Mn.a"] / 2, CELL_H)
     return cd
+
+
+SPECS = [Spec("sorl_tap_1", draw, TapParams, "sorl_tap.spice", "tap")]
 
 
 def _cont_row(cd: CellDraw, x0: float, x1: float, y: float) -> tuple[float, float]:
