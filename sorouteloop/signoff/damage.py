@@ -1,0 +1,246 @@
+"""Damaged copies: each is made by a script from a freshly drawn cell and must be caught by the
+check named beside it. A damaged copy that is not caught is a failure of the gate.
+
+    python -m sorouteloop.signoff.damage          # table: damaged copy, check, caught, time
+
+Classes here (layout damage; the receiver's and the views' classes live with their checks):
+  spacing   a Metal1 edge moved to 0.17 um from its neighbour (< M1.b)   -> kit DRC (M1.b)
+  contact   the only contact of a node (a gate pad) removed                -> LVS and simulation
+  cut       an inner node cut (the Metal2 strap carrying n1)               -> LVS and simulation
+  swap      two input labels swapped on an asymmetric cell                 -> LVS or simulation
+  notap     the cell without its taps (floating wells)                     -> LVS
+  wellgap   NWell pulled 0.30 um back from the cell edge (gap to the tap)  -> kit DRC
+  offgrid   a pin shape moved 0.20 um off its routing track                -> pins-on-tracks check
+"""
+from __future__ import annotations
+
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+import gdstk
+
+from sorouteloop import schematics
+from sorouteloop.extract import magic
+from sorouteloop.layout import cells
+from sorouteloop.layout.geom import CellDraw
+from sorouteloop.rules import LAYER, LIB, R, snap
+from sorouteloop.signoff import assemble, drc, lvs, pins
+from sorouteloop.simulate import logic, stimuli
+
+BUILD = Path("build/damage")
+
+
+def _polys(cell: gdstk.Cell, layer: str) -> list[gdstk.Polygon]:
+    key = LAYER[layer]
+    return [p for p in cell.polygons if (p.layer, p.datatype) == key]
+
+
+def _bbox(p: gdstk.Polygon):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return x0, y0, x1, y1
+
+
+# --- damage makers: modify a fresh CellDraw in place -----------------------------------------
+
+def spacing_cut(cd: CellDraw) -> str:
+    """Extend a Metal1 shape towards its nearest horizontal neighbour to a 0.17 um gap."""
+    target = snap(R["M1.b"] - 0.01)
+    rails = {LAYER["Metal1"]}
+    shapes = [_bbox(p) for p in cd.cell.polygons if (p.layer, p.datatype) in rails]
+    best = None
+    for a in shapes:
+        for b in shapes:
+            gap = b[0] - a[2]
+            y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+            if gap > target + 1e-6 and y1 - y0 >= R["M1.a"] and (best is None or gap < best[0]):
+                if not any(c[0] < b[0] and c[2] > a[2] and c[1] < y1 and c[3] > y0 for c in shapes if c not in (a, b)):
+                    best = (gap, a, b, y0, y1)
+    if best is None:
+        raise RuntimeError(f"{cd.name}: no Metal1 pair to move")
+    gap, a, b, y0, y1 = best
+    cd.rect("Metal1", a[2], y0, b[0] - target, y1)
+    return f"Metal1 at x={a[2]:.3f}..{b[0]:.3f} now {target} um apart"
+
+
+def remove_gate_contact(cd: CellDraw) -> str:
+    """Remove the contact of the highest gate pad (the only contact joining its poly to Metal1)."""
+    act = [_bbox(p) for p in _polys(cd.cell, "Activ")]
+    on_poly = [p for p in _polys(cd.cell, "Cont")
+               if not any(a[0] <= _bbox(p)[0] and _bbox(p)[2] <= a[2] and a[1] <= _bbox(p)[1] and _bbox(p)[3] <= a[3]
+                          for a in act)]
+    victim = max(on_poly, key=lambda p: _bbox(p)[1])
+    cd.cell.remove(victim)
+    return f"gate contact at {_bbox(victim)[:2]} removed"
+
+
+def cut_metal2(cd: CellDraw) -> str:
+    """Remove the leftmost Metal2 strap between the halves (the driver's n1); the Via1 pads at
+    its two ends stay, so the node is cut in the middle."""
+    straps = [p for p in _polys(cd.cell, "Metal2") if _bbox(p)[3] - _bbox(p)[1] > LIB["row_h"]]
+    victim = min(straps, key=lambda p: _bbox(p)[0])
+    cd.cell.remove(victim)
+    return f"Metal2 strap at x={_bbox(victim)[0]:.3f} removed"
+
+
+def swap_labels(a: str, b: str) -> Callable[[CellDraw], str]:
+    def make(cd: CellDraw) -> str:
+        for lab in cd.cell.labels:
+            if lab.text in (a, b):
+                lab.text = b if lab.text == a else a
+        return f"labels {a} and {b} swapped"
+    return make
+
+
+def well_gap(cd: CellDraw) -> str:
+    """Pull the NWell 0.30 um back from the left cell edge."""
+    nw = _polys(cd.cell, "NWell")
+    for p in nw:
+        x0, y0, x1, y1 = _bbox(p)
+        cd.cell.remove(p)
+        cd.rect("NWell", x0 + 0.30, y0, x1, y1)
+    return "NWell starts 0.30 um inside the left edge"
+
+
+def pin_off_grid(cd: CellDraw) -> str:
+    """Move the first signal pin's shape (pin, metal, label) 0.20 um along x."""
+    net = next(n for n in cd.pins if n not in pins.SUPPLIES)
+    _, b = cd.pins[net][0]
+    moved = 0.20
+    for layer in ("Metal1.pin",):
+        for p in _polys(cd.cell, layer):
+            if _bbox(p) == (b.x0, b.y0, b.x1, b.y1):
+                p.translate(moved, 0)
+    for lab in cd.cell.labels:
+        if lab.text == net:
+            lab.origin = (lab.origin[0] + moved, lab.origin[1])
+    return f"pin {net} moved {moved} um"
+
+
+# --- checks: True when the check reports a failure (the damage is caught) ----------------------
+
+def _structure(name: str, cd: CellDraw, work: Path) -> tuple[Path, str]:
+    lib, top, _ = assemble.between_taps(name, cd)
+    gds = work / f"{top}.gds"
+    lib.write_gds(str(gds))
+    return gds, top
+
+
+def check_drc(name: str, cd: CellDraw, work: Path, rule: str | None = None) -> tuple[bool, str]:
+    gds, top = _structure(name, cd, work)
+    r = drc.run(gds, top, work / "drc")
+    hit = r.errors > 0 and (rule is None or r.by_rule.get(rule, 0) > 0)
+    return hit, r.summary()
+
+
+def check_lvs(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    gds, top = _structure(name, cd, work)
+    sch, _ = schematics.tapped(name)
+    res = lvs.both(gds, top, sch, work / "lvs")
+    return any(not r.match for r in res), "; ".join(r.summary() for r in res)
+
+
+def check_lvs_untapped(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    gds = work / f"{name}.gds"
+    cd.write(gds)
+    r = lvs.klayout(gds, name, schematics.render(name), work / "lvs")
+    return not r.match, r.summary()
+
+
+def check_sim(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    gds, top = _structure(name, cd, work)
+    stim = stimuli.for_cell(name)
+    try:
+        net = magic.extract(gds, top, work / "rc", mode="rc")
+        cmp = logic.compare(logic.run_spice(net, top, stim, "typ", work / "sim"),
+                            logic.run_verilog(name, stim, work / "verilog"), "typ")
+    except Exception as exc:  # a simulation that cannot run on the damaged copy has failed
+        return True, f"simulation failed: {exc}"
+    return not cmp.ok, f"{len(cmp.mismatches)} sample mismatch(es)" if cmp.mismatches else "all samples equal"
+
+
+def check_lvs_and_sim(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    a, da = check_lvs(name, cd, work)
+    b, db = check_sim(name, cd, work)
+    return a and b, f"LVS: {'caught' if a else 'missed'}; sim: {db}"
+
+
+def check_lvs_or_sim(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    a, da = check_lvs(name, cd, work)
+    b, db = check_sim(name, cd, work)
+    return a or b, f"LVS: {'caught' if a else 'missed'}; sim: {db}"
+
+
+def check_pins(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    gds = work / f"{name}.gds"
+    cd.write(gds)
+    bad = pins.off_grid(gds, name)
+    return bool(bad), f"off grid: {bad}" if bad else "all pins on tracks"
+
+
+@dataclass(frozen=True)
+class Damage:
+    name: str
+    cell: str
+    make: Callable[[CellDraw], str]
+    check_name: str
+    check: Callable[[str, CellDraw, Path], tuple[bool, str]]
+
+
+def _drc_rule(rule):
+    return lambda n, cd, w: check_drc(n, cd, w, rule)
+
+
+DAMAGES = [
+    Damage("spacing cut (Metal1 0.17 um)", "sorl_drv_1", spacing_cut, "kit DRC M1.b", _drc_rule("M1.b")),
+    Damage("only contact of a gate removed", "sorl_drv_1", remove_gate_contact, "LVS + simulation", check_lvs_and_sim),
+    Damage("inner node cut (n1 strap)", "sorl_drv_4", cut_metal2, "LVS + simulation", check_lvs_and_sim),
+    Damage("no taps (floating wells)", "sorl_drv_2", lambda cd: "taps left out", "KLayout LVS", check_lvs_untapped),
+    Damage("well gap to the tap", "sorl_drv_1", well_gap, "kit DRC", _drc_rule(None)),
+    Damage("pin off the routing grid", "sorl_drv_1", pin_off_grid, "pins on tracks", check_pins),
+]
+
+
+@dataclass
+class Outcome:
+    damage: Damage
+    caught: bool
+    detail: str
+    seconds: float
+
+
+def run_one(d: Damage, root: Path = BUILD) -> Outcome:
+    work = root / d.name.split(" (")[0].replace(" ", "_")
+    work.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    cd = cells.draw(d.cell)
+    what = d.make(cd)
+    caught, detail = d.check(d.cell, cd, work)
+    return Outcome(d, caught, f"{what}; {detail}", time.time() - t0)
+
+
+def run(damages: list[Damage] | None = None, jobs: int = 2, root: Path = BUILD) -> list[Outcome]:
+    from concurrent.futures import ThreadPoolExecutor
+    damages = damages or [d for d in DAMAGES if d.cell in cells.CELLS]
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(lambda d: run_one(d, root), damages))
+
+
+def table(outcomes: list[Outcome]) -> str:
+    rows = ["| damaged copy | cell | check | caught | time s | detail |", "|---|---|---|---|---|---|"]
+    for o in outcomes:
+        rows.append(f"| {o.damage.name} | {o.damage.cell} | {o.damage.check_name} | "
+                    f"{'yes' if o.caught else 'NO'} | {o.seconds:.1f} | {o.detail[:140]} |")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    outcomes = run(jobs=int((argv or sys.argv[1:] or [2])[0]))
+    print(table(outcomes))
+    return 0 if all(o.caught for o in outcomes) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
