@@ -42,7 +42,7 @@ test: venv check-tools
 	$(PY) -m pytest -q -rs
 
 bench: venv check-tools
-	$(PY) -m sorouteloop bench drivers
+	$(PY) bench/drivers.py
 
 rules: venv
 	$(PY) -m sorouteloop.rules.make_table
