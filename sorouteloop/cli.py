@@ -1,6 +1,6 @@
 """Command line: ``python -m sorouteloop <command> ...`` (or the ``sorouteloop`` script).
 
-Commands: gds, png, signoff. Errors of set-up or input (kit, tool, rule, unknown cell or
+Commands: gds, png, signoff, size. Errors of set-up or input (kit, tool, rule, unknown cell or
 parameter) print one line and exit 2.
 """
 from __future__ import annotations
@@ -34,10 +34,16 @@ def _signoff(args) -> int:
     return run.main(args.rest)
 
 
+def _size(args) -> int:
+    from sorouteloop.size import run
+    return run.main(args.rest)
+
+
 COMMANDS = {
     "gds": (_gds, "write build/gds/<cell>.gds"),
     "png": (_png, "write build/png/<cell>.png (layout pictures)"),
     "signoff": (_signoff, "kit DRC, LVS and post-layout simulation of the library"),
+    "size": (_size, "size a cell against post-layout scores (Optuna study in build/size/)"),
 }
 
 
@@ -46,12 +52,14 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="sorouteloop")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, (_, help_) in COMMANDS.items():
-        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff",))
-        if name == "signoff":
+        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff", "size"))
+        if name in ("signoff", "size"):
             p.add_argument("rest", nargs=argparse.REMAINDER)
         else:
             p.add_argument("cells", nargs="*")
-    args = ap.parse_args(argv)
+    # commands with their own parser get every argument (also --help) unparsed
+    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in ("signoff", "size")
+            else ap.parse_args(argv))
     try:
         return COMMANDS[args.cmd][0](args)
     except (KitError, RuleError, ValueError) as exc:

@@ -1,0 +1,65 @@
+"""Per-cell score benches: the pin that toggles, the output that drives the track, and how every
+other pin is held (static levels, or a setup sequence such as a configuration write).
+
+A bench is stated by hand per cell family, like a stimulus; cells without one cannot be sized.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from sorouteloop.layout.spec import CellError
+from sorouteloop.score.load import TRACK, TrackLoad
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Bench:
+    input: str                      # the pin that toggles
+    output: str                     # drives the track load
+    inverting: bool = False
+    static: dict[str, int] = field(default_factory=dict)        # pins held at 0/1
+    setup: list[dict[str, int]] = field(default_factory=list)   # vectors before toggling starts
+    setup_step_ns: float = 1.0
+    load: TrackLoad = TRACK
+    slow_ghz: float = 0.5           # slow corner: function and swing must hold at this frequency
+    slew_ps: float = 30.0           # input ramp (0-100 %) of the ideal source
+
+    @property
+    def setup_ns(self) -> float:
+        return len(self.setup) * self.setup_step_ns
+
+    def held_pins(self) -> list[str]:
+        names = set(self.static)
+        for v in self.setup:
+            names |= set(v)
+        return sorted(names)
+
+    def check_ports(self, ports: list[str], cell: str) -> None:
+        need = [self.input, self.output, *self.held_pins(), *SUPPLIES]
+        missing = [p for p in need if p not in ports]
+        extra = [p for p in ports if p not in need]
+        if missing or extra:
+            raise CellError(f"{cell}: bench pins {missing} missing / ports {extra} not driven "
+                            f"(netlist ports {ports})")
+
+
+def _driver() -> Bench:
+    return Bench("A", "X", slow_ghz=0.4)
+
+
+def _mux4() -> Bench:
+    """Toggle A0 with the configuration selecting it: D0 = D1 = 0 written through WE (a pulse)."""
+    quiet = {"A1": 0, "A2": 0, "A3": 0}
+    return Bench("A0", "X", static=quiet,
+                 setup=[{"D0": 0, "D1": 0, "WE": 0}, {"WE": 1}, {"WE": 0}], slow_ghz=0.5)
+
+
+BENCHES = {"sorl_drv_1": _driver, "sorl_drv_2": _driver, "sorl_drv_4": _driver,
+           "sorl_mux4_1": _mux4}
+
+
+def for_cell(name: str) -> Bench:
+    if name not in BENCHES:
+        raise CellError(f"{name}: no score bench (benches: {', '.join(BENCHES)})")
+    return BENCHES[name]()

@@ -1,0 +1,168 @@
+"""Per-cell report: reports/size/<cell>.md and <cell>_pareto.png (layout and schematic fronts).
+
+The schematic study's chosen point is also evaluated post-layout, which says what trusting the
+schematic alone would have cost.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import optuna  # noqa: E402
+
+from sorouteloop.score.bench import for_cell  # noqa: E402
+from sorouteloop.size import results, study  # noqa: E402
+from sorouteloop.size.evaluate import OBJECTIVES, CandidateError, evaluate  # noqa: E402
+
+REPORTS = Path("reports/size")
+UNITS = {"toggle_ghz": "GHz", "energy_fj": "fJ", "area_um2": "um²"}
+
+
+def _load(cell: str, mode: str, path: Path | None = None) -> optuna.Study | None:
+    path = path or study.default_path(cell, mode)
+    return study.open_existing(path, cell, mode) if path.exists() else None
+
+
+def plot(cell: str, studies: dict[str, optuna.Study], out: Path) -> Path:
+    fig, axes = plt.subplots(1, len(studies), figsize=(5.2 * len(studies), 4.2), squeeze=False)
+    for ax, (mode, st) in zip(axes[0], studies.items()):
+        pts = results.feasible(st)
+        fr = results.front(pts)
+        bad = [t for t in study.completed(st, feasible_only=False) if t.user_attrs.get("slow_margin_v", 0) < 0]
+        ax.scatter([t.values[0] for t in bad], [t.values[1] for t in bad], marker="x", s=12, c="#e8a0a0",
+                   label="slow corner fails")
+        ax.scatter([p.values["toggle_ghz"] for p in pts], [p.values["energy_fj"] for p in pts], s=8, c="#c8c8c8",
+                   label="feasible")
+        sc = ax.scatter([p.values["toggle_ghz"] for p in fr], [p.values["energy_fj"] for p in fr], s=30,
+                        c=[p.values["area_um2"] for p in fr], cmap="viridis", edgecolors="k", linewidths=0.4,
+                        label="Pareto front")
+        fig.colorbar(sc, ax=ax, label="area (um²)")
+        base = results.baseline(st)
+        if base:
+            ax.scatter([base.values["toggle_ghz"]], [base.values["energy_fj"]], marker="s", s=50,
+                       facecolors="none", edgecolors="k", label="committed before")
+        chosen = st.user_attrs.get("chosen")
+        if chosen:
+            c = json.loads(chosen)
+            ax.scatter([c["values"]["toggle_ghz"]], [c["values"]["energy_fj"]], marker="*", s=160, c="red",
+                       label="chosen")
+        ax.set_xlabel(f"toggle rate (GHz), typ, {for_cell(cell).load.length_um:g} um track")
+        ax.set_ylabel("energy per transition (fJ), typ")
+        ax.set_title(f"{cell}: {mode}")
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7, loc="upper left")
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return out
+
+
+def _table(points: list[results.Point], limit: int = 12) -> list[str]:
+    if not points:
+        return ["(no feasible point)"]
+    names = sorted(points[0].params)
+    head = ["trial"] + [f"{k} ({UNITS[k]})" for k in OBJECTIVES] + ["slow margin (V)"] + names
+    rows = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    rows += ["| " + " | ".join(p.row()) + " |" for p in points[:limit]]
+    if len(points) > limit:
+        rows.append(f"\n({len(points) - limit} more front points in the study)")
+    return rows
+
+
+def _delta(a: dict, b: dict) -> str:
+    return ", ".join(f"{k} {a[k]:g} -> {b[k]:g}" for k in sorted(a) if a[k] != b.get(k)) or "none"
+
+
+def _pct(a: dict, b: dict) -> str:
+    return ", ".join(f"{k} {100 * (b[k] - a[k]) / a[k]:+.1f} %" for k in OBJECTIVES)
+
+
+def _runs(st: optuna.Study) -> str:
+    runs = json.loads(st.user_attrs.get("runs", "[]"))
+    ev = sum(r["evals"] for r in runs)
+    secs = sum(r["seconds"] for r in runs)
+    cores = sum(r["seconds"] * r["jobs"] for r in runs) / 60
+    c = study.counts(st)
+    fails = results.failures(st)
+    s = (f"{c['done']} evaluations ({c['failed']} failed: {fails or 'none'}; {c['infeasible']} break the slow "
+         f"corner), {len(runs)} run(s), {secs / 60:.1f} min wall")
+    if cores > 0:
+        s += f", {ev / cores:.1f} evaluations per core-minute"
+    return s
+
+
+def schematic_choice_post_layout(cell: str, sch: optuna.Study) -> dict | None:
+    """The schematic study's preferred point, evaluated post-layout (cached in the study)."""
+    if "post_layout" in sch.user_attrs:
+        return json.loads(sch.user_attrs["post_layout"])
+    ranked = results.ranked(results.front(results.feasible(sch)), results.baseline(sch))
+    if not ranked:
+        return None
+    p = ranked[0]
+    try:
+        ev = evaluate(cell, p.params, study.BUILD / "work" / f"{cell}.report", "layout")
+        rec = {"number": p.number, "params": p.params, "schematic": p.values, "layout": ev.values,
+               "slow_margin_v": ev.slow_margin_v}
+    except CandidateError as exc:
+        rec = {"number": p.number, "params": p.params, "schematic": p.values, "error": str(exc)}
+    sch.set_user_attr("post_layout", json.dumps(rec))
+    return rec
+
+
+def write(cell: str, layout_path: Path | None = None, schematic_path: Path | None = None,
+          out_dir: Path = REPORTS) -> Path:
+    lay = _load(cell, "layout", layout_path)
+    if lay is None:
+        raise study.StudyError(f"{cell}: no layout study to report on (run: python -m sorouteloop size {cell})")
+    sch = _load(cell, "schematic", schematic_path)
+    studies = {"post-layout": lay} | ({"schematic": sch} if sch else {})
+    png = plot(cell, studies, out_dir / f"{cell}_pareto.png")
+    b = for_cell(cell)
+    lines = [f"# Sizing of {cell}", "",
+             f"Scores (typ): toggle rate, energy per transition, area; slow corner ({b.slow_ghz:g} GHz pattern) "
+             f"as a constraint. Load: {b.load.describe()}. Input ramp {b.slew_ps:g} ps. "
+             f"Search space: `{lay.user_attrs['space']}`.", "",
+             f"![Pareto fronts]({png.name})", "",
+             f"**Post-layout study** (`{study.default_path(cell, 'layout')}`): {_runs(lay)}.", ""]
+    base, final = results.baseline(lay), json.loads(lay.user_attrs.get("final", "null"))
+    if base:
+        lines += [f"Committed point before the run (trial {base.number}): "
+                  + ", ".join(f"{k} {v:.4g}" for k, v in base.values.items()) + f"; slow margin {base.slow_margin_v:+.3f} V.", ""]
+    if final:
+        lines += ["Finalists through kit DRC and KLayout + Netgen LVS: "
+                  + "; ".join(f"#{f['number']} {'clean' if f['clean'] else f['checks']}" for f in final["finalists"]) + ".",
+                  "", f"Chosen: trial {final['chosen']['number']}: "
+                  + ", ".join(f"{k} {v:.4g}" for k, v in final["chosen"]["values"].items())
+                  + f". Parameters changed: {_delta(final['before_params'], final['chosen']['params'])}."
+                  + (f" Against the committed point: {_pct(base.values, final['chosen']['values'])}." if base else ""),
+                  f"Write-back: {final['write_back']}.", ""]
+    lines += ["Pareto front (feasible, post-layout):", ""] + _table(results.front(results.feasible(lay))) + [""]
+    if sch:
+        lines += [f"**Schematic-only study** (same loop, hand-written schematic, no parasitics): {_runs(sch)}.", ""]
+        rec = schematic_choice_post_layout(cell, sch)
+        lay_best = results.ranked(results.front(results.feasible(lay)), base)
+        if rec and lay_best:
+            lb = lay_best[0]
+            lines += [f"Schematic optimum (trial {rec['number']}) predicts "
+                      + ", ".join(f"{k} {v:.4g}" for k, v in rec["schematic"].items()) + "."]
+            if "layout" in rec:
+                lines += [f"Laid out and extracted it gives " + ", ".join(f"{k} {v:.4g}" for k, v in rec["layout"].items())
+                          + f" (slow margin {rec['slow_margin_v']:+.3f} V): {_pct(rec['schematic'], rec['layout'])} "
+                          "from what the schematic promised."]
+            else:
+                lines += [f"Laid out it fails: {rec['error']}."]
+            lines += [f"Post-layout optimum (trial {lb.number}): " + ", ".join(f"{k} {v:.4g}" for k, v in lb.values.items())
+                      + f". Parameters, schematic -> post-layout optimum: {_delta(rec['params'], lb.params)}."]
+            if "layout" in rec:
+                lines += [f"Scores of the post-layout optimum against the schematic optimum laid out: "
+                          f"{_pct(rec['layout'], lb.values)}."]
+            lines += [""]
+        lines += ["Schematic front:", ""] + _table(results.front(results.feasible(sch)), 6) + [""]
+    out = out_dir / f"{cell}.md"
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -1,0 +1,86 @@
+"""Read a finished study back: full parameters, the feasible front, the baseline, the chosen point."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+
+import numpy as np
+import optuna
+
+from sorouteloop.size import pareto, study
+from sorouteloop.size.evaluate import OBJECTIVES
+
+
+@dataclass
+class Point:
+    number: int
+    params: dict            # every searched and fixed parameter
+    values: dict[str, float]
+    slow_margin_v: float
+    baseline: bool = False
+
+    def row(self) -> list[str]:
+        return ([f"{self.number}"] + [f"{self.values[k]:.4g}" for k in OBJECTIVES]
+                + [f"{self.slow_margin_v:+.3f}"] + [f"{self.params[k]:g}" for k in sorted(self.params)])
+
+
+def fixed_params(st: optuna.Study) -> dict:
+    space = json.loads(st.user_attrs["space"])
+    return {n: lo for n, (lo, hi, _) in space.items() if lo == hi}
+
+
+def point(st: optuna.Study, t: optuna.trial.FrozenTrial) -> Point:
+    params = {**fixed_params(st), **{k: (round(v, 4) if isinstance(v, float) else v) for k, v in t.params.items()}}
+    return Point(t.number, params, dict(zip(OBJECTIVES, t.values)), t.user_attrs.get("slow_margin_v", float("nan")),
+                 bool(t.user_attrs.get("baseline")))
+
+
+def feasible(st: optuna.Study) -> list[Point]:
+    return [point(st, t) for t in study.completed(st)]
+
+
+def front(points: list[Point]) -> list[Point]:
+    if not points:
+        return []
+    mask = pareto.front_mask(np.array([pareto.as_min(p.values) for p in points]))
+    return sorted((p for p, m in zip(points, mask) if m), key=lambda p: -p.values["toggle_ghz"])
+
+
+def baseline(st: optuna.Study) -> Point | None:
+    for t in st.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        if t.user_attrs.get("baseline"):
+            return point(st, t)
+    return None
+
+
+def ranked(front_pts: list[Point], base: Point | None) -> list[Point]:
+    """Front points in order of preference: those that dominate the committed point first (if any),
+    then by distance to the utopia corner of the front (objectives scaled to [0, 1])."""
+    if not front_pts:
+        return []
+    pts = np.array([pareto.as_min(p.values) for p in front_pts])
+    lo, span = pareto.normaliser(pts)
+    dist = np.linalg.norm((pts - lo) / span, axis=1)
+    better = [base is not None and base.slow_margin_v >= 0
+              and pareto.dominates(pareto.as_min(p.values), pareto.as_min(base.values)) for p in front_pts]
+    order = sorted(range(len(front_pts)), key=lambda i: (not better[i], dist[i]))
+    return [front_pts[i] for i in order]
+
+
+def failures(st: optuna.Study) -> dict[str, int]:
+    out: dict[str, int] = {}
+    for t in st.get_trials(deepcopy=False, states=(optuna.trial.TrialState.FAIL,)):
+        k = t.user_attrs.get("failure_stage", "unknown")
+        out[k] = out.get(k, 0) + 1
+    return out
+
+
+def failure_examples(st: optuna.Study, n: int = 3) -> list[str]:
+    seen, out = set(), []
+    for t in st.get_trials(deepcopy=False, states=(optuna.trial.TrialState.FAIL,)):
+        why = t.user_attrs.get("failure", "")
+        key = t.user_attrs.get("failure_stage", ""), why[:40]
+        if key not in seen:
+            seen.add(key)
+            out.append(f"#{t.number} {key[0]}: {why}")
+    return out[:n]

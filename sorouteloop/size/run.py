@@ -1,0 +1,129 @@
+"""``python -m sorouteloop size CELL``: search, choose, write back, sign off, report.
+
+Exit codes: 0 done; 1 no feasible or no clean point; 2 bad input (one line on stderr); 130 stopped.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from sorouteloop import kit
+from sorouteloop.layout import cells
+from sorouteloop.score import bench
+from sorouteloop.size import finalize, loop, report, results, space, study
+from sorouteloop.size.evaluate import MODES
+
+
+def parse(argv: list[str] | None) -> argparse.Namespace:
+    ap = argparse.ArgumentParser(prog="sorouteloop size", description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--trials", type=int, default=200, help="finished evaluations the study should hold")
+    ap.add_argument("--jobs", type=int, default=4, help="worker processes")
+    ap.add_argument("--resume", action="store_true", help="continue the existing study")
+    ap.add_argument("--mode", choices=MODES, default="layout",
+                    help="layout: extracted R+C (default); schematic: hand-written schematic, no parasitics")
+    ap.add_argument("--study", type=Path, help="SQLite file (default build/size/<cell>[.schematic].db)")
+    ap.add_argument("--range", action="append", default=[], metavar="NAME=LO:HI[:STEP]",
+                    help="override or fix (NAME=VALUE) a search range; repeatable")
+    ap.add_argument("--sampler", choices=loop.SAMPLERS, default="tpe")
+    ap.add_argument("--seed", type=int, default=0)
+    ap.add_argument("--finalists", type=int, default=finalize.FINALISTS)
+    ap.add_argument("--no-write", action="store_true", help="never write params/<cell>.json")
+    ap.add_argument("--no-report", action="store_true", help="skip reports/size/<cell>.md")
+    ap.add_argument("--report-only", action="store_true", help="only rewrite the report from the studies")
+    ap.add_argument("--quiet", action="store_true")
+    a = ap.parse_args(argv)
+    if a.trials < 1 or a.jobs < 1:
+        ap.error("--trials and --jobs must be at least 1")
+    return a
+
+
+def open_study(a: argparse.Namespace, ranges: dict, path: Path):
+    sj = space.as_json(ranges)
+    if a.resume:
+        st = study.open_existing(path, a.cell, a.mode, sj)
+        lk = study.lock(path)
+        n = study.requeue_interrupted(st)
+        if n and not a.quiet:
+            print(f"resume: {n} interrupted evaluation(s) queued again", flush=True)
+        return st, lk
+    st = study.create(path, a.cell, a.mode, sj,
+                      {"bench": json.dumps(asdict(bench.for_cell(a.cell)), default=str)})
+    lk = study.lock(path)
+    st.enqueue_trial(space.committed(a.cell, ranges), user_attrs={"baseline": True})
+    return st, lk
+
+
+def record_run(st, jobs: int, seconds: float, evals: int) -> None:
+    runs = json.loads(st.user_attrs.get("runs", "[]"))
+    runs.append({"jobs": jobs, "seconds": round(seconds, 1), "evals": evals})
+    st.set_user_attr("runs", json.dumps(runs))
+
+
+def choose(a: argparse.Namespace, st) -> int:
+    """Finalists, the chosen point and the write-back; stored in the study for the report."""
+    base = results.baseline(st)
+    ranked = results.ranked(results.front(results.feasible(st)), base)
+    if not ranked:
+        print(f"{a.cell}: no feasible point (all failed or break the slow corner)", file=sys.stderr)
+        return 1
+    work = study.BUILD / "final" / a.cell
+    fins = finalize.finalists(a.cell, ranked, work, a.finalists)
+    for f in fins:
+        print(f"finalist #{f.point.number}: " + ", ".join(f"{k} {v}" for k, v in f.checks.items()), flush=True)
+    clean = [f for f in fins if f.clean]
+    if not clean:
+        print(f"{a.cell}: no finalist passes the kit DRC and LVS (see {work})", file=sys.stderr)
+        return 1
+    chosen = clean[0].point
+    wb = finalize.write_back(a.cell, chosen, base, work, dry=a.no_write)
+    print(f"chosen #{chosen.number}: {chosen.values}; write-back: {wb.reason}", flush=True)
+    st.set_user_attr("chosen", json.dumps(asdict(chosen)))
+    st.set_user_attr("final", json.dumps({
+        "finalists": [{"number": f.point.number, "clean": f.clean, "checks": f.checks} for f in fins],
+        "chosen": asdict(chosen), "before_params": {k: wb.before.get(k, v) for k, v in chosen.params.items()},
+        "write_back": wb.reason, "signoff": wb.signoff}))
+    return 0 if (wb.written or a.no_write or "dominates" in wb.reason or "is the committed" in wb.reason) else 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    a = parse(argv)
+    try:
+        cells.spec(a.cell)
+        bench.for_cell(a.cell)
+        path = a.study or study.default_path(a.cell, a.mode)
+        if a.report_only:
+            print(report.write(a.cell, *( (path, None) if a.mode == "layout" else (None, path))))
+            return 0
+        kit.root()
+        ranges = space.load(a.cell, a.range)
+        st, lk = open_study(a, ranges, path)
+    except (study.StudyError, ValueError, kit.KitError) as exc:
+        print(f"sorouteloop size: {exc}", file=sys.stderr)
+        return 2
+    try:
+        job = loop.Job(path, a.cell, a.mode, ranges, a.trials, a.sampler, a.seed)
+        t0, done0 = time.time(), study.counts(st)["done"]
+        try:
+            loop.run(job, a.jobs, a.quiet)
+        except KeyboardInterrupt:
+            return 130
+        finally:
+            record_run(st, a.jobs, time.time() - t0, study.counts(st)["done"] - done0)
+        print(f"study: {path}", flush=True)
+        rc = choose(a, st) if a.mode == "layout" else 0
+        if a.mode == "schematic":
+            print(f"{a.cell}: schematic study done; compare with: python -m sorouteloop size {a.cell} --report-only")
+        if not a.no_report and study.default_path(a.cell, "layout").exists() and a.study is None:
+            print(report.write(a.cell))
+        return rc
+    finally:
+        study.unlock(lk)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
