@@ -1,0 +1,127 @@
+"""The sizing loop: bad input, failure recording, resume after a kill, a tiny end-to-end run."""
+import os
+import signal
+import sqlite3
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import optuna
+import pytest
+
+from sorouteloop.size import loop, space, study
+from sorouteloop.size.evaluate import CandidateError
+
+CELL = "sorl_drv_1"
+# a narrow space keeps the tiny runs quick and mostly feasible at the slow corner
+NARROW = ["--range", "wn1=0.40:0.50", "--range", "wp1=0.60:0.90", "--range", "wn2=0.70:0.96",
+          "--range", "wp2=1.10:1.44"]
+
+
+def _size(*args: str) -> subprocess.CompletedProcess:
+    env = {**os.environ, "PDK": "ihp-sg13g2"}
+    return subprocess.run([sys.executable, "-m", "sorouteloop", "size", *args], capture_output=True,
+                          text=True, env=env, timeout=600)
+
+
+def _states(db: Path) -> dict[str, int]:
+    con = sqlite3.connect(db)
+    try:
+        return dict(con.execute("select state, count(*) from trials group by state").fetchall())
+    finally:
+        con.close()
+
+
+@pytest.mark.parametrize("args, words", [
+    (["sorl_nope_1"], "unknown cell"),
+    ([CELL, "--range", "wq9=0.3:0.5"], "unknown parameter"),
+    ([CELL, "--range", "wn1=0.30:1.20"], "breaks a rule"),
+    ([CELL, "--range", "wn1=zero"], "expected NAME=LO:HI"),
+])
+def test_bad_input_one_line(tmp_path, args, words):
+    db = tmp_path / "s.db"
+    r = _size(*args, "--study", str(db), "--no-write")
+    assert r.returncode == 2, r.stderr
+    assert words in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
+    assert not db.exists()
+
+
+def test_missing_and_corrupt_study(tmp_path):
+    missing = tmp_path / "missing.db"
+    r = _size(CELL, "--study", str(missing), "--resume", "--no-write")
+    assert r.returncode == 2 and "no study" in r.stderr and not missing.exists()
+    bad = tmp_path / "bad.db"
+    junk = b"SQLite format 3\x00" + os.urandom(3000)
+    bad.write_bytes(junk)
+    for extra in (["--resume"], []):
+        r = _size(CELL, "--study", str(bad), "--no-write", *extra)
+        assert r.returncode == 2, r.stderr
+        assert len(r.stderr.strip().splitlines()) == 1, r.stderr
+        assert bad.read_bytes() == junk  # never deleted, never written over
+
+
+def test_failures_recorded_and_loop_goes_on(tmp_path, monkeypatch):
+    db = tmp_path / "f.db"
+    ranges = space.load(CELL, ["wn1=0.40:0.50"])
+    study.create(db, CELL, "layout", space.as_json(ranges), {})
+    st = optuna.load_study(study_name=study.study_name(CELL, "layout"), storage=study.storage(db))
+    job = loop.Job(db, CELL, "layout", ranges, 3, work=tmp_path / "work")
+    dists, fixed = space.distributions(CELL, ranges), space.fixed(ranges)
+    # a real rule failure: nf2b > 0 with one upper finger breaks the generator's rule
+    loop.run_one(st, loop.Job(db, CELL, "layout", {**ranges, "nf2b": space.Range(1, 1, 1)}, 3,
+                              work=tmp_path / "work"), dists, {**fixed, "nf2b": 1})
+    calls = iter([CandidateError("simulate", "ngspice failed: Timestep too small"), KeyError("boom")])
+
+    def broken(*a, **k):
+        raise next(calls)
+    monkeypatch.setattr(loop, "evaluate", broken)
+    loop.run_one(st, job, dists, fixed)
+    loop.run_one(st, job, dists, fixed)
+    fails = st.get_trials(states=(optuna.trial.TrialState.FAIL,))
+    stages = [t.user_attrs["failure_stage"] for t in fails]
+    assert stages == ["rules", "simulate", "error"]
+    assert "nf2b" in fails[0].user_attrs["failure"]
+    assert "Timestep too small" in fails[1].user_attrs["failure"]
+    assert study.counts(st)["failed"] == 3
+
+
+def test_resume_after_kill_loses_nothing(tmp_path, jobs):
+    db = tmp_path / "r.db"
+    n = 8
+    args = [CELL, "--study", str(db), "--trials", str(n), "--jobs", str(min(jobs, 2)), "--no-write",
+            "--finalists", "1", "--seed", "3", *NARROW]
+    env = {**os.environ, "PDK": "ihp-sg13g2"}
+    p = subprocess.Popen([sys.executable, "-m", "sorouteloop", "size", *args], env=env,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)
+    deadline = time.time() + 300
+    while time.time() < deadline:
+        time.sleep(0.5)
+        if db.exists() and _states(db).get("COMPLETE", 0) >= 2:
+            break
+    os.killpg(p.pid, signal.SIGKILL)
+    p.wait()
+    st = study.open_existing(db, CELL, "layout")
+    before = {t.number: t.values for t in st.get_trials(states=(optuna.trial.TrialState.COMPLETE,))}
+    assert len(before) >= 2
+    r = _size(*args, "--resume")
+    assert r.returncode == 0, r.stderr[-2000:]
+    st = study.open_existing(db, CELL, "layout")
+    after = {t.number: t.values for t in st.get_trials(states=(optuna.trial.TrialState.COMPLETE,))}
+    assert all(after.get(k) == v for k, v in before.items())  # nothing finished is lost
+    c = study.counts(st)
+    assert c["done"] >= n and c["running"] == 0
+    r = _size(*args)  # the study exists: refuse without --resume, touch nothing
+    assert r.returncode == 2 and "--resume" in r.stderr
+
+
+def test_tiny_end_to_end(tmp_path):
+    db = tmp_path / "e.db"
+    r = _size(CELL, "--study", str(db), "--trials", "5", "--jobs", "2", "--no-write", "--finalists", "1",
+              *NARROW)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    assert "done" in r.stdout and "finalist #" in r.stdout and "chosen #" in r.stdout
+    st = study.open_existing(db, CELL, "layout")
+    base = [t for t in st.get_trials() if t.user_attrs.get("baseline")]
+    assert base and base[0].values[0] > 0.3        # the committed driver was measured: toggle (GHz)
+    assert 40 < base[0].values[1] < 200             # energy per transition (fJ) on the track
