@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 TOOLS      := magic netgen ngspice iverilog vvp klayout
 
-.PHONY: all venv check-tools gds signoff test bench rules png clean
+.PHONY: all venv check-tools gds signoff test bench rules png clean size
 
 all: signoff
 
@@ -43,6 +43,20 @@ test: venv check-tools
 
 bench: venv check-tools
 	$(PY) bench/drivers.py
+
+# size the cells in SIZE_CELLS: schematic-only study (baseline before any write-back), post-layout
+# study (chooses, writes params/<cell>.json, re-signs off), report (reports/size/)
+SIZE_CELLS  ?= sorl_drv_1 sorl_drv_2 sorl_drv_4
+SIZE_TRIALS ?= 200
+size: venv check-tools
+	@for c in $(SIZE_CELLS); do \
+	  for m in schematic layout; do \
+	    db=build/size/$$c$$( [ $$m = layout ] || echo .$$m ).db; \
+	    $(PY) -m sorouteloop size $$c --mode $$m --trials $(SIZE_TRIALS) --jobs $(JOBS) --no-report \
+	      $$( [ -f $$db ] && echo --resume ) || exit $$?; \
+	  done; \
+	  $(PY) -m sorouteloop size $$c --report-only || exit $$?; \
+	done
 
 rules: venv
 	$(PY) -m sorouteloop.rules.make_table
