@@ -62,3 +62,30 @@ Metal1 pin shapes plus text, each holding a Via1 on a 0.48 µm track.
 | `sorl_tap_1` | well/substrate ties, VSS strap | 2 |
 | `sorl_fill_1/2/4` | rails and wells | 1/2/4 |
 | `sorl_drv_1/2/4` | track driver A → X (non-inverting) | 3/5/7 |
+
+## Drivers beside the kit (`make bench`, report in `bench/drivers.md`)
+
+Same Magic R+C extraction and the same ngspice bench for both: input ramp 80 ps, load a drawn and
+extracted 200 µm Metal2 wire plus 4 inputs of `sorl_drv_1`; typ corner shown (slow in the report).
+
+| corner | cell | area um2 | tpd rise ps | tpd fall ps | far end rise/fall ps | X 10-90 % ps | energy fJ | leakage nW |
+|---|---|---|---|---|---|---|---|---|
+| typ | sorl_drv_1 | 10.89 | 134.7 | 129.5 | 136/131 | 181 | 24.9 | 0.11 |
+| typ | sg13g2_buf_1 | 7.26 | 128.8 | 122.4 | 130/124 | 179 | 25.3 | 0.12 |
+| typ | sorl_drv_2 | 18.14 | 104.9 | 110.2 | 106/112 | 98 | 29.6 | 0.18 |
+| typ | sg13g2_buf_2 | 9.07 | 107.1 | 110.9 | 109/112 | 98 | 29.9 | 0.19 |
+| typ | sorl_drv_4 | 25.40 | 81.7 | 100.6 | 83/102 | 57 | 40.5 | 0.34 |
+| typ | sg13g2_buf_4 | 14.52 | 107.6 | 97.0 | 109/98 | 66 | 39.2 | 0.33 |
+
+Delay and energy match the kit's buffers; the double-height cells are 1.5-1.9x larger (the template
+leaves the upper row of `sorl_drv_1` half empty). The sizing loop works on this trade.
+
+## Checks that must fail when they should
+
+- `python -m sorouteloop.signoff.xor_kit`: KLayout XOR of Activ, GatPoly and Metal1 between every cell
+  of ours (whole, and each half row) and every kit cell in R0/MX/MY/R180: no pair may be equal. A kit
+  inverter stacked into a double-height cell is caught (test).
+- `python -m sorouteloop.signoff.damage`: damaged copies made from freshly drawn cells, each with the
+  check that must catch it (Metal1 spacing cut → kit DRC M1.b; the only contact of a gate removed →
+  LVS and simulation; the n1 strap cut → LVS and simulation; no taps → LVS; a well gap → kit DRC; a
+  pin off its track → the pins-on-tracks check). CI fails if one is not caught.
