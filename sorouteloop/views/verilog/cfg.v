@@ -1,0 +1,43 @@
+// Configuration bit and routing muxes with their bits: hand-written behavioural models.
+// A bit is a level-sensitive storage element: it follows D while WE is high and holds while WE
+// is low (until written it is X, as in silicon it is unknown).
+// Mux select: {bit1, bit0} = k selects A<k> (bit0 written through D0, bit1 through D1).
+
+// ---- one configuration bit -----------------------------------------------------------------
+`celldefine
+module sorl_cfgbit_1 (Q, QN, D, WE);
+  output Q, QN;
+  input D, WE;
+  reg bit_q;
+  always @(D or WE)
+    if (WE) bit_q = D;
+  buf (Q, bit_q);
+  not (QN, bit_q);
+endmodule
+`endcelldefine
+
+// ---- 2:1 routing mux with its bit: bit0 = 0 selects A0, 1 selects A1 -----------------------
+`celldefine
+module sorl_mux2_1 (X, A0, A1, D0, WE);
+  output X;
+  input A0, A1, D0, WE;
+  reg bit0;
+  always @(D0 or WE)
+    if (WE) bit0 = D0;
+  assign X = bit0 ? A1 : A0;
+endmodule
+`endcelldefine
+
+// ---- 4:1 routing mux with its two bits: {bit1, bit0} = k selects A<k> ------------------------
+`celldefine
+module sorl_mux4_1 (X, A0, A1, A2, A3, D0, D1, WE);
+  output X;
+  input A0, A1, A2, A3, D0, D1, WE;
+  reg bit0, bit1;
+  always @(D0 or WE)
+    if (WE) bit0 = D0;
+  always @(D1 or WE)
+    if (WE) bit1 = D1;
+  assign X = bit1 ? (bit0 ? A3 : A2) : (bit0 ? A1 : A0);
+endmodule
+`endcelldefine
