@@ -65,15 +65,16 @@ def _levels_pwl(levels: list[tuple[float, int]], vdd: float, slew_ns: float) -> 
 
 
 def _held_sources(b: Bench, vdd: float) -> list[str]:
+    """Sources of the pins that do not toggle: setup vectors one per setup_step_ns (a pin keeps its
+    last value), then the static level from the end of the setup on."""
     lines = []
-    slew = b.slew_ps * 1e-3
     for pin in b.held_pins():
-        changes = [(0.0, b.static.get(pin, 0))]
-        for k, vec in enumerate(b.setup):
-            if pin in vec:
-                changes.append((k * b.setup_step_ns + (0.0 if k == 0 else 0.05), vec[pin]))
-        changes[0] = (0.0, changes[1][1]) if len(changes) > 1 and changes[1][0] == 0.0 else changes[0]
-        lines.append(f"V_{pin} {pin} 0 {_levels_pwl(changes, vdd, slew)}")
+        changes = [(k * b.setup_step_ns, vec[pin]) for k, vec in enumerate(b.setup) if pin in vec]
+        if pin in b.static:
+            changes.append((b.setup_ns, b.static[pin]))
+        if changes[0][0] > 0:
+            changes.insert(0, (0.0, changes[0][1]))
+        lines.append(f"V_{pin} {pin} 0 {_levels_pwl(changes, vdd, b.slew_ps * 1e-3)}")
     return lines
 
 
