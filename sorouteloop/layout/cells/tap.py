@@ -55,7 +55,8 @@ def draw(name: str, p: TapParams = TapParams()) -> CellDraw:
     # inside the p-tap's Metal1
     x = snap(round(w / 2 / LIB["track_pitch"]) * LIB["track_pitch"])
     require_min(f"{name} VSS straps a site apart", LIB["site_w"] - R["Mn.a"], "Mn.b")
-    y_via = snap(R["M2.c1"] + R["V1.a"] / 2)
+    # Via1 keeps V1.b/2 from the row edge: a tap in the next row (tap columns) mirrors it there
+    y_via = snap(max(R["M2.c1"], R["V1.b"] / 2) + R["V1.a"] / 2)
     require_min(f"{name} VSS strap Via1 inside Metal1", yc + a + R["M1.c"] - (y_via + R["V1.a"] / 2), "V1.c")
     for y in (y_via, CELL_H - y_via):
         cd.rect("Via1", x - R["V1.a"] / 2, y - R["V1.a"] / 2, x + R["V1.a"] / 2, y + R["V1.a"] / 2)
