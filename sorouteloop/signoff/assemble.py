@@ -65,11 +65,12 @@ def place(top: gdstk.Cell, cd: CellDraw, x: float, row: int, orient: str) -> Non
                             x_reflection=refl))
 
 
-def abutment_array(names: list[str]) -> tuple[gdstk.Library, str]:
+def abutment_array(names: list[str], drawn: dict[str, CellDraw] | None = None) -> tuple[gdstk.Library, str]:
     """Four rows of all cells with taps between them, in R0, MX, MY and R180 (the rows that
     share a rail are mirrored about it, as in a placed block). Rows are shifted and reversed so
-    that different cells meet across the rails too."""
-    cache: dict[str, CellDraw] = {}
+    that different cells meet across the rails too. ``drawn`` replaces cells by other drawings
+    (e.g. a sizing candidate); the rest are drawn with their committed parameters."""
+    cache: dict[str, CellDraw] = dict(drawn or {})
     row = [TAP]
     for n in names:
         row += [n, TAP]
