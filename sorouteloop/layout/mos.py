@@ -79,8 +79,11 @@ def column_x(x0: float, ncols, pcols) -> tuple[list[float], list[float]]:
 
 
 def island(cd: CellDraw, half: int, x0: float, ncols, pcols, gates, wn: float = 0.0,
-           wp: float = 0.0) -> Island:
-    """Draw Activ, contacts, source/drain strips and gate poly of one island in one half row."""
+           wp: float = 0.0, band_reach: bool = True) -> Island:
+    """Draw Activ, contacts, source/drain strips and gate poly of one island in one half row.
+
+    ``band_reach=False``: gates of an nmos-only or pmos-only island end Gat.c beyond their
+    Activ instead of reaching the band centre (the caller wires them)."""
     n = len(ncols or pcols)
     if len(gates) != n - 1 or (ncols and pcols and len(ncols) != len(pcols)):
         raise ValueError("island: need len(gates) == len(cols) - 1 and equal n/p column counts")
@@ -124,9 +127,9 @@ def island(cd: CellDraw, half: int, x0: float, ncols, pcols, gates, wn: float = 
             cd.hrect("GatPoly", half, gx - L, n_lo, gx + L, p_hi)
             continue
         if ncols and gn is not None:
-            cd.hrect("GatPoly", half, gx - L, n_lo, gx + L, max(n_hi, PLAN.band_y))
+            cd.hrect("GatPoly", half, gx - L, n_lo, gx + L, max(n_hi, PLAN.band_y) if band_reach else n_hi)
         if pcols and gp is not None:
-            cd.hrect("GatPoly", half, gx - L, min(p_lo, PLAN.band_y), gx + L, p_hi)
+            cd.hrect("GatPoly", half, gx - L, min(p_lo, PLAN.band_y) if band_reach else p_lo, gx + L, p_hi)
     return isl
 
 

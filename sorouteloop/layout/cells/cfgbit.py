@@ -136,6 +136,8 @@ class Bit:
     x_b: float          # Q gate line (half 1 inverter B, lands in half 0)
     q_bar: tuple[float, float]    # Q on T_n of half 0 (edges)
     qn_bar: tuple[float, float]   # QN on T_n of half 1 (edges)
+    q_pbar: tuple[float, float]   # Q on T_p of half 0
+    qn_pbar: tuple[float, float]  # QN on T_p of half 1
     d_bar: tuple[float, float]    # D on the band of half 0
     we_bar: tuple[float, float]   # WE on the band of half 1
     x_left: float       # leftmost drawn edge
@@ -161,9 +163,17 @@ def bit_offsets(p: CfgBitParams) -> dict:
                 qn_s=qn_s, g_we=g_we, g_d=g_d, vss_c=vss_c)
 
 
-def draw_bit(cd: CellDraw, a: float, p: CfgBitParams, names: dict | None = None) -> Bit:
-    """Draw one bit with inverter A's supply column at x = a. ``names`` renames the nets
-    (keys D, WE, Q, QN, s). Returns where the nets can be reached."""
+def draw_bit(cd: CellDraw, a: float, p: CfgBitParams, names: dict | None = None,
+             mirror: bool = False) -> Bit:
+    """Draw one bit with inverter A's supply column at x = a (``mirror``: reflected about
+    x = a, so its Q/QN tracks open to the left). ``names`` renames the nets (keys D, WE, Q, QN,
+    s). Returns where the nets can be reached."""
+    if mirror:
+        tmp = CellDraw(cd.name + "_bit", cd.width)
+        bit = draw_bit(tmp, a, p, names)
+        for poly in tmp.cell.polygons:
+            cd.cell.add(poly.copy().mirror((a, 0.0), (a, 1.0)))
+        return _mirrored(bit)
     n = {"D": "D", "WE": "WE", "Q": "Q", "QN": "QN", "s": "s"}
     n.update(names or {})
     o = {k: snap(a + v) for k, v in bit_offsets(p).items()}
@@ -191,14 +201,16 @@ def draw_bit(cd: CellDraw, a: float, p: CfgBitParams, names: dict | None = None)
     m = pad_m1_half()
     q_bar = (xq - CUT, o["q_w"] + CUT)
     tbar(cd, 0, Y_TN, *q_bar)
-    tbar(cd, 0, Y_TP, xq - CUT, o["x_b"] + m)
+    q_pbar = (xq - CUT, o["x_b"] + m)
+    tbar(cd, 0, Y_TP, *q_pbar)
     # QN (half 1): n and p drains of B at b, QN_s, and the x_A pads
     vstrip(cd, 1, o["b"], n_mid(p.wn_st), Y_TN)
     vstrip(cd, 1, o["b"], p_mid(p.wp_st), Y_TP)
     vstrip(cd, 1, o["qn_s"], n_mid(p.wn_s), Y_TN)
     qn_bar = (o["qn_s"] - CUT, o["b"] + CUT)
     tbar(cd, 1, Y_TN, *qn_bar)
-    tbar(cd, 1, Y_TP, o["x_a"] - m, o["b"] + CUT)
+    qn_pbar = (o["x_a"] - m, o["b"] + CUT)
+    tbar(cd, 1, Y_TP, *qn_pbar)
 
     # D: S's D gate line from half 1 down to a pad on band 0, bar to W's D column
     pline(cd, o["g_d"], half_y(1, PLAN.n_bot), half_y(0, PLAN.band_y))
@@ -215,9 +227,19 @@ def draw_bit(cd: CellDraw, a: float, p: CfgBitParams, names: dict | None = None)
     tbar(cd, 1, PLAN.band_y, *we_bar)
 
     left = o["vss_c"] - ae
-    return Bit(a=a, x_a=o["x_a"], x_b=o["x_b"], q_bar=q_bar, qn_bar=qn_bar, d_bar=d_bar,
+    return Bit(a=a, x_a=o["x_a"], x_b=o["x_b"], q_bar=q_bar, qn_bar=qn_bar, q_pbar=q_pbar,
+               qn_pbar=qn_pbar, d_bar=d_bar,
                we_bar=we_bar, x_left=left,
                x_right=(o["d_w"] + ae, o["we_w"] + m), x_min=(a - ae, left))
+
+
+def _mirrored(b: Bit) -> Bit:
+    f = lambda x: snap(2 * b.a - x)  # noqa: E731
+    g = lambda iv: (f(iv[1]), f(iv[0]))  # noqa: E731
+    return Bit(a=b.a, x_a=f(b.x_a), x_b=f(b.x_b), q_bar=g(b.q_bar), qn_bar=g(b.qn_bar),
+               q_pbar=g(b.q_pbar), qn_pbar=g(b.qn_pbar),
+               d_bar=g(b.d_bar), we_bar=g(b.we_bar), x_left=f(max(b.x_right)),
+               x_right=(f(b.x_min[0]), f(b.x_min[1])), x_min=(f(b.x_right[0]), f(b.x_right[1])))
 
 
 def draw(name: str, p: CfgBitParams = CfgBitParams()) -> CellDraw:
