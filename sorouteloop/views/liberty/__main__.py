@@ -1,0 +1,5 @@
+import sys
+
+from sorouteloop.views.liberty.run import main
+
+sys.exit(main())

@@ -1,0 +1,167 @@
+"""What one cell's Liberty entry needs, measured at one corner on its extracted netlist.
+
+    arc_tables   one ngspice run per arc: every (slew, load) point of the table in one transient;
+                 delay (50 %), transition (20-80 %), internal energy per output rise and fall
+    pin_caps     one run: every input pin toggled in its own instance; C = charge / VDD
+    leakage      one run: every state in its own instance, supply current at the end
+Energies: the mean of the charges through the supply and the ground source times VDD, less half
+the load's C V dV (the part a timer adds as switching power), with the pre-edge current removed.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from sorouteloop.simulate import ngspice
+from sorouteloop.views.liberty import sim
+from sorouteloop.views.liberty.describe import Arc, Description, evaluate
+from sorouteloop.views.liberty.kitlib import Conventions
+from sorouteloop.views.liberty.sim import CharError, Instance
+
+A_NS_TO_PC = 1e3   # integral of amperes over ns, in pC
+
+
+@dataclass
+class Edge:
+    delay: float
+    transition: float
+    energy: float
+
+
+@dataclass
+class ArcTables:
+    arc: Arc
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    # keys: cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
+    tables: dict[str, np.ndarray] = field(default_factory=dict)
+
+
+@dataclass
+class Cell:
+    name: str
+    corner: str
+    arcs: list[ArcTables] = field(default_factory=list)
+    caps: dict[str, tuple[float, float]] = field(default_factory=dict)   # pin -> (rise, fall) pF
+    leakage: list[tuple[dict, float]] = field(default_factory=list)       # (levels, pW)
+    constraints: dict = field(default_factory=dict)
+
+
+def _edges(w: sim.Waves, k: int, inst: Instance, out_vec: str, conv: Conventions, load: float,
+           what: str, inputs: list[str]) -> dict[str, Edge]:
+    """Measured output edges of instance k, caused by edges of its swept pin: {'rise'|'fall': Edge}."""
+    vdd, lo, hi, mid = w.vdd, conv.slew_low, conv.slew_high, conv.delay_th
+    ramp = sim.ramp_ns(inst.slew, conv)
+    levels = sim._levels(inst.steps, inputs)
+    found: dict[str, Edge] = {}
+    shifts = {s: d for p, s, d in inst.shift if p == inst.swept}
+    for s in range(1, len(inst.steps)):
+        if levels[s][inst.swept] == levels[s - 1][inst.swept]:
+            continue
+        t0, t1 = w.slot_start[s] + shifts.get(s, 0.0), w.slot_end[s]
+        before, after = (sim.level(w, out_vec, t, what) for t in (w.slot_start[s], t1))
+        if before == after:
+            continue
+        rising = after == 1
+        key = "rise" if rising else "fall"
+        if key in found:
+            raise CharError(f"{what}: output {key}s more than once")
+        t_in = t0 + mid * ramp
+        t_out = sim.crossing(w.time, w.v[out_vec], mid * vdd, t0, t1, rising)
+        ta = sim.crossing(w.time, w.v[out_vec], (lo if rising else hi) * vdd, t0, t1, rising)
+        tb = sim.crossing(w.time, w.v[out_vec], (hi if rising else lo) * vdd, t0, t1, rising)
+        if None in (t_out, ta, tb):
+            raise CharError(f"{what}: output {key} not measurable")
+        base = {v: sim.value_at(w, v, t0) for v in (f"i(vdd{k})", f"i(vss{k})")}
+        q_vdd = -(sim.integral(w, f"i(vdd{k})", t0, t1) - base[f"i(vdd{k})"] * (t1 - t0))
+        q_vss = sim.integral(w, f"i(vss{k})", t0, t1) - base[f"i(vss{k})"] * (t1 - t0)
+        swing = abs(sim.value_at(w, out_vec, t1) - sim.value_at(w, out_vec, t0))
+        energy = vdd * (q_vdd + q_vss) / 2 * A_NS_TO_PC - 0.5 * load * vdd * swing
+        found[key] = Edge(t_out - t_in, tb - ta, energy)
+    if set(found) != {"rise", "fall"}:
+        raise CharError(f"{what}: output switched {sorted(found) or 'never'}, needs one rise and one fall")
+    return found
+
+
+def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
+               work: Path, points: list[tuple[float, float]]) -> list[dict[str, Edge]]:
+    """Measured edges at (slew, load) points that share one slew (one transient); an output that
+    has not settled by the end of its slot gets one retry with twice the settling time."""
+    c = ngspice.corner(corner)
+    insts = [Instance(arc.steps, arc.related, s, ((arc.pin, ld),)) for s, ld in points]
+    what = f"{top.removesuffix('_tapped')} arc {arc.label} at {corner}"
+    inputs, outputs = list(desc.inputs), list(desc.outputs)
+    settle = sim.SETTLE_NS
+    for attempt in (0, 1):
+        w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, settle)
+        try:
+            return [_edges(w, k, inst, f"v({arc.pin}_{k})", conv, ld, f"{what} (slew {s} ns, load {ld} pF)",
+                           inputs) for k, (inst, (s, ld)) in enumerate(zip(insts, points))]
+        except sim.Unsettled:
+            if attempt:
+                raise
+            settle *= 2
+    raise AssertionError("unreachable")
+
+
+TABLE_KEYS = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+              ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition"),
+              ("rise_power", "rise", "energy"), ("fall_power", "fall", "energy"))
+
+
+def tables_from(rows: list[dict[str, Edge]], shape: tuple[int, ...]) -> dict[str, np.ndarray]:
+    return {key: np.array([getattr(r[edge], attr) for r in rows]).reshape(shape)
+            for key, edge, attr in TABLE_KEYS}
+
+
+def arc_row(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
+            work: Path, slew: float) -> list[dict[str, Edge]]:
+    """One row of the arc's tables: the given slew at every load of the cell's load index."""
+    loads = conv.load_index(desc.drive * conv.max_cap)
+    return arc_points(netlist, top, desc, arc, corner, conv, work, [(slew, ld) for ld in loads])
+
+
+def pin_caps(netlist: Path, top: str, desc: Description, corner: str, conv: Conventions,
+             work: Path) -> dict[str, tuple[float, float]]:
+    """(rise, fall) input capacitance of every input pin (the others low), at the table's third
+    slew and the first load: one instance per pin, C = charge from its source / VDD."""
+    c = ngspice.corner(corner)
+    slew = conv.slews[2]
+    inputs, outputs = list(desc.inputs), list(desc.outputs)
+    insts = [Instance(({p: 0}, {p: 1}, {p: 0}), p, slew) for p in inputs]
+    what = f"{top.removesuffix('_tapped')} pin capacitance at {corner}"
+    w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what)
+    caps = {}
+    for k, p in enumerate(inputs):
+        vec = f"i(v{p}_{k})".lower()
+        vec = next(v for v in w.v if v.lower() == vec)
+        q = [sim.integral(w, vec, w.slot_start[s], w.slot_end[s]) * A_NS_TO_PC for s in (1, 2)]
+        caps[p] = (-q[0] / c.vdd, q[1] / c.vdd)
+        if min(caps[p]) <= 0:
+            raise CharError(f"{what}: pin {p} took non-positive charge {q} pC")
+    return caps
+
+
+def leakage(netlist: Path, top: str, desc: Description, corner: str, conv: Conventions,
+            work: Path) -> list[tuple[dict, float]]:
+    """Leakage power (pW) in every state of ``desc.leakage_states()``: one instance per state,
+    supply current at the end of a last, static slot; outputs checked against the functions."""
+    c = ngspice.corner(corner)
+    inputs, outputs = list(desc.inputs), list(desc.outputs)
+    states = desc.leakage_states()
+    n = max(len(st) for _, st in states) + 1
+    insts = [Instance(tuple(st) + ({},) * (n - len(st))) for _, st in states]
+    what = f"{top.removesuffix('_tapped')} leakage at {corner}"
+    w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what)
+    t = w.slot_end[-1]
+    out = []
+    for k, (levels, _) in enumerate(states):
+        for o, f in desc.outputs.items():
+            want = evaluate(f, levels)
+            if sim.level(w, f"v({o}_{k})", t, what) != want:
+                raise CharError(f"{what}: {o} is not {want} in state {levels} (function {f!r})")
+        out.append(({**levels, **{o: evaluate(f, levels) for o, f in desc.outputs.items()}},
+                    -sim.value_at(w, f"i(vdd{k})", t) * c.vdd * 1e12))
+    return out

@@ -1,0 +1,203 @@
+"""Characterise the library at the three corners and write ``lib/sorouteloop_<corner>.lib``.
+
+Each logic cell is extracted once (Magic R+C of the cell between two taps, as sign-off simulates
+it); then every ngspice run (one per arc, corner and slew row; one for pin capacitances; one for
+leakage; constraint sweeps of storage cells) is a job on a pool of ``jobs`` workers, with progress
+on stdout. Nothing is written unless every cell at every corner succeeded; each file is written
+to a temporary name and renamed.
+
+    python -m sorouteloop.views.liberty [--jobs N] [--out lib] [--corners typ slow fast]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from sorouteloop.extract import magic
+from sorouteloop.layout import cells
+from sorouteloop.simulate import ngspice
+from sorouteloop.signoff import assemble
+from sorouteloop.views.liberty import constraints, describe, measure, writer
+from sorouteloop.views.liberty.kitlib import conventions
+from sorouteloop.views.liberty.sim import CharError
+
+ROOT = Path(__file__).resolve().parents[3]
+LIB_DIR = ROOT / "lib"
+WORK = ROOT / "build" / "views" / "char"
+CORNERS = tuple(ngspice.CORNERS)
+
+
+def lib_path(corner: str, out: Path = LIB_DIR) -> Path:
+    return out / f"sorouteloop_{ngspice.corner(corner).liberty}.lib"
+
+
+def extracted(name: str, work: Path = WORK) -> tuple[Path, str]:
+    """(R+C netlist, top) of the cell between taps, as sign-off simulates it."""
+    lib, top, _ = assemble.between_taps(name)
+    d = work / name
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / f"{top}.gds"
+    lib.write_gds(str(gds))
+    return magic.extract(gds, top, d / "rc", mode="rc"), top
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: str
+    what: str
+    fn: Callable[[], object]
+
+
+def jobs_for(name: str, corner: str, net: Path, top: str, work: Path, mpw: dict | None) -> list[Job]:
+    d = describe.describe(name)
+    conv = conventions(corner)
+    w = work / name / corner
+    out = []
+    for i, arc in enumerate(d.arcs):
+        for r, slew in enumerate(conv.slews):
+            out.append(Job(name, corner, f"arc {arc.label} row {r}",
+                           lambda arc=arc, slew=slew, p=w / f"arc{i}_{r}":
+                           measure.arc_row(net, top, d, arc, corner, conv, p, slew)))
+    out.append(Job(name, corner, "pins", lambda: measure.pin_caps(net, top, d, corner, conv, w / "pins")))
+    out.append(Job(name, corner, "leakage", lambda: measure.leakage(net, top, d, corner, conv, w / "leak")))
+    if d.constraints:
+        for job in constraints.jobs(net, top, d, corner, conv, w / "cons", mpw is None):
+            out.append(Job(name, corner, job[0], job[1]))
+    return out
+
+
+def assemble_cell(name: str, corner: str, results: dict[str, object]) -> measure.Cell:
+    d = describe.describe(name)
+    conv = conventions(corner)
+    m = measure.Cell(name, corner)
+    for arc in d.arcs:
+        rows = []
+        for r in range(len(conv.slews)):
+            rows += results[f"arc {arc.label} row {r}"]
+        at = measure.ArcTables(arc, conv.slews, conv.load_index(d.drive * conv.max_cap))
+        at.tables = measure.tables_from(rows, (len(conv.slews), len(at.loads)))
+        m.arcs.append(at)
+    m.caps = results["pins"]
+    m.leakage = results["leakage"]
+    if d.constraints:
+        m.constraints = constraints.collect(d, conv, results)
+    return m
+
+
+def mpw_recorded(name: str) -> dict[str, float] | None:
+    """Minimum write pulse per corner (ns) as the cell's owner recorded it in a JSON under
+    layout/cells/params/ (a key with 'pulse' holding {corner: value}, in ns unless it ends '_ps')."""
+    for path in sorted(cells.PARAMS_DIR.glob(f"{name}*.json")):
+        data = json.loads(path.read_text())
+        found = _find_pulse(data)
+        if found:
+            return found
+    return None
+
+
+def _find_pulse(data) -> dict[str, float] | None:
+    if not isinstance(data, dict):
+        return None
+    for k, v in data.items():
+        if "pulse" in k.lower() and isinstance(v, dict) and set(CORNERS) <= set(v):
+            scale = 1e-3 if k.lower().endswith("_ps") else 1.0
+            return {c: float(v[c]) * scale for c in CORNERS}
+        sub = _find_pulse(v)
+        if sub:
+            return sub
+    return None
+
+
+def characterize(names: list[str] | None = None, corners: tuple[str, ...] = CORNERS, jobs: int = 2,
+                 work: Path = WORK, log=print) -> dict[str, dict[str, measure.Cell | None]]:
+    """{corner: {cell: measured (None for tap/fill)}} for the registry's cells."""
+    names = names or list(cells.CELLS)
+    logic = [n for n in names if cells.spec(n).kind == "logic"]
+    for n in logic:
+        describe.describe(n)  # a missing or wrong description fails before any simulation
+    t0 = time.time()
+    nets = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for n, res in zip(logic, ex.map(lambda n: extracted(n, work), logic)):
+            nets[n] = res
+    log(f"extracted {len(logic)} cells ({time.time() - t0:.1f} s)")
+    mpw = {n: mpw_recorded(n) for n in logic}
+    todo = [j for n in logic for c in corners for j in jobs_for(n, c, *nets[n], work, mpw[n])]
+    results: dict[tuple[str, str], dict[str, object]] = {}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(j.fn): j for j in todo}
+        for k, f in enumerate(as_completed(futs), 1):
+            j = futs[f]
+            try:
+                results.setdefault((j.cell, j.corner), {})[j.what] = f.result()
+            except CharError as exc:
+                for other in futs:
+                    other.cancel()
+                raise CharError(f"{j.cell} {j.what} at {j.corner}: {exc}") from exc
+            if k % 10 == 0 or k == len(todo):
+                log(f"[{k}/{len(todo)}] {j.cell} {j.corner} {j.what} ({time.time() - t0:.0f} s)")
+    out: dict[str, dict[str, measure.Cell | None]] = {}
+    for c in corners:
+        out[c] = {}
+        for n in names:
+            m = assemble_cell(n, c, results[(n, c)]) if n in logic else None
+            if m is not None and mpw[n] is not None:
+                m.constraints["mpw"] = {"values": mpw[n][c], "source": "recorded"}
+            out[c][n] = m
+    return out
+
+
+def texts(measured: dict[str, dict[str, measure.Cell | None]]) -> dict[str, str]:
+    widths = {n: cells.draw(n).width for n in next(iter(measured.values()))}
+    out = {}
+    for c, cellmap in measured.items():
+        mpw = {n: m.constraints.get("mpw") for n, m in cellmap.items() if m is not None and m.constraints}
+        out[c] = writer.library_text(c, cellmap, conventions(c), widths, mpw)
+    return out
+
+
+def write(contents: dict[str, str], out: Path = LIB_DIR) -> list[Path]:
+    """Write every corner's file via a temporary name (all texts exist before the first rename)."""
+    out.mkdir(parents=True, exist_ok=True)
+    tmps = []
+    for c, text in contents.items():
+        tmp = lib_path(c, out).with_suffix(".lib.tmp")
+        tmp.write_text(text)
+        tmps.append((tmp, lib_path(c, out)))
+    for tmp, final in tmps:
+        tmp.replace(final)
+    return [f for _, f in tmps]
+
+
+def generate(out: Path = LIB_DIR, jobs: int = 2, corners: tuple[str, ...] = CORNERS,
+             work: Path = WORK, log=print) -> list[Path]:
+    return write(texts(characterize(None, corners, jobs, work, log)), out)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="sorouteloop.views.liberty", description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--out", type=Path, default=LIB_DIR)
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    try:
+        paths = generate(a.out, a.jobs, tuple(a.corners))
+    except (CharError, describe.DescriptionError) as exc:
+        print(f"liberty: {exc} (no Liberty file was changed)", file=sys.stderr)
+        return 1
+    for p in paths:
+        print(p)
+    print(f"characterised in {time.time() - t0:.0f} s with {a.jobs} jobs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
