@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 TOOLS      := magic netgen ngspice iverilog vvp klayout
 
-.PHONY: all venv check-tools gds signoff test bench rules png clean size
+.PHONY: all venv check-tools gds signoff test bench rules png clean size views
 
 all: signoff
 
@@ -57,6 +57,10 @@ size: venv check-tools
 	  done; \
 	  $(PY) -m sorouteloop size $$c --report-only || exit $$?; \
 	done
+
+# regenerate lib/: LEF from the cells' GDS, Liberty at typ/slow/fast on extracted netlists
+views: venv check-tools
+	$(PY) -m sorouteloop views --jobs $(JOBS)
 
 rules: venv
 	$(PY) -m sorouteloop.rules.make_table

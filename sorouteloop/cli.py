@@ -39,11 +39,19 @@ def _size(args) -> int:
     return run.main(args.rest)
 
 
+def _views(args) -> int:
+    from sorouteloop.views import lef
+    from sorouteloop.views.liberty import run
+    print(lef.generate())
+    return run.main(args.rest)
+
+
 COMMANDS = {
     "gds": (_gds, "write build/gds/<cell>.gds"),
     "png": (_png, "write build/png/<cell>.png (layout pictures)"),
     "signoff": (_signoff, "kit DRC, LVS and post-layout simulation of the library"),
     "size": (_size, "size a cell against post-layout scores (Optuna study in build/size/)"),
+    "views": (_views, "regenerate lib/sorouteloop.lef and the Liberty files at three corners"),
 }
 
 
@@ -52,13 +60,13 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="sorouteloop")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, (_, help_) in COMMANDS.items():
-        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff", "size"))
-        if name in ("signoff", "size"):
+        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff", "size", "views"))
+        if name in ("signoff", "size", "views"):
             p.add_argument("rest", nargs=argparse.REMAINDER)
         else:
             p.add_argument("cells", nargs="*")
     # commands with their own parser get every argument (also --help) unparsed
-    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in ("signoff", "size")
+    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in ("signoff", "size", "views")
             else ap.parse_args(argv))
     try:
         return COMMANDS[args.cmd][0](args)

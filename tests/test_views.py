@@ -1,0 +1,157 @@
+"""Views: LEF and Liberty regenerate exactly, LEF pins lie on their nets in the GDS, OpenSTA times
+a path through every logic cell with the kit Liberty, tables agree with a fresh simulation off the
+grid, bad input fails clearly without touching the committed files."""
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sorouteloop import kit
+from sorouteloop.layout import cells
+from sorouteloop.views import lef
+from sorouteloop.views.liberty import describe, measure, read, run, sta
+from sorouteloop.views.liberty.kitlib import conventions
+from sorouteloop.views.liberty.sim import CharError
+
+CORNERS = run.CORNERS
+LOGIC = describe.logic_cells()
+
+
+# --- LEF ---------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def gds_dir(tmp_path_factory):
+    d = tmp_path_factory.mktemp("gds")
+    lef.write_gds(list(cells.CELLS), d)
+    return d
+
+
+def test_lef_is_current(tmp_path, gds_dir):
+    out = lef.generate(tmp_path / "sorouteloop.lef", gds_dir=gds_dir)
+    assert out.read_text() == lef.LEF_FILE.read_text(), "lib/sorouteloop.lef is stale: make views"
+
+
+def test_lef_pins_lie_on_their_nets(gds_dir):
+    assert lef.check(lef.LEF_FILE, gds_dir) == []
+
+
+def test_lef_every_cell_and_site():
+    text = lef.LEF_FILE.read_text()
+    assert "SITE sorl_dh\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.48 BY 7.56 ;" in text
+    for name, spec in cells.CELLS.items():
+        assert f"MACRO {name}\n  CLASS {lef.CLASS[spec.kind]} ;" in text
+
+
+def test_lef_check_finds_a_moved_pin(tmp_path, gds_dir):
+    text = lef.LEF_FILE.read_text()
+    pins = lef.parse_pins(text)
+    layer, r = pins["sorl_drv_1"]["A"][0]
+    old = "RECT " + " ".join(lef._num(v) for v in r) + " ;"
+    new = "RECT " + " ".join(lef._num(v + 2.0) for v in r) + " ;"
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text.replace(old, new, 1))
+    problems = lef.check(bad, gds_dir)
+    assert any(p.startswith("sorl_drv_1.A:") for p in problems), problems
+
+
+def test_lef_pin_on_no_shape_names_cell(gds_dir):
+    shapes = lef.read_gds(gds_dir / "sorl_drv_1.gds", "sorl_drv_1")
+    del shapes.pins["X"]
+    with pytest.raises(lef.LefError, match=r"sorl_drv_1: pins on no shape \['X'\]"):
+        lef.macro("sorl_drv_1", shapes)
+
+
+# --- descriptions ------------------------------------------------------------------------------
+
+def test_missing_description_names_cell(monkeypatch):
+    monkeypatch.delitem(describe.DESCRIPTIONS, "sorl_drv_2")
+    with pytest.raises(describe.DescriptionError, match="sorl_drv_2: no description"):
+        describe.describe("sorl_drv_2")
+
+
+def test_wrong_pins_in_description_names_cell(monkeypatch):
+    d = describe.DESCRIPTIONS["sorl_drv_1"]
+    monkeypatch.setitem(describe.DESCRIPTIONS, "sorl_drv_1",
+                        describe.Description(("B",), {"X": "B"}, (describe.comb("B", "X", "positive_unate"),),
+                                             d.footprint))
+    with pytest.raises(describe.DescriptionError, match="sorl_drv_1: description pins"):
+        describe.describe("sorl_drv_1")
+
+
+@pytest.mark.parametrize("name", [n for n in LOGIC if describe.DESCRIPTIONS[n].storage is None])
+def test_function_matches_verilog_model(name, tmp_path):
+    """Every input combination: the description's functions against the hand-written model."""
+    from sorouteloop.views import verilog_lib
+    d = describe.describe(name)
+    vecs = [dict(zip(d.inputs, (k >> i & 1 for i in range(len(d.inputs))))) for k in range(2 ** len(d.inputs))]
+    lines = ["module tb;"] + [f"  reg {p};" for p in d.inputs] + [f"  wire {p};" for p in d.outputs]
+    lines.append(f"  {name} dut ({', '.join(f'.{p}({p})' for p in d.pins)});")
+    lines.append("  initial begin")
+    for v in vecs:
+        lines += ["    " + " ".join(f"{p} = {v[p]};" for p in d.inputs), "    #1;",
+                  f'    $display("{"%b" * len(d.outputs)}", {", ".join(d.outputs)});']
+    lines += ["    $finish;", "  end", "endmodule"]
+    (tmp_path / "tb.v").write_text("\n".join(lines) + "\n")
+    subprocess.run([kit.tool("iverilog"), "-o", str(tmp_path / "tb"), str(tmp_path / "tb.v"),
+                    *map(str, verilog_lib.sources())], check=True)
+    got = subprocess.run([kit.tool("vvp"), "-n", str(tmp_path / "tb")], capture_output=True, text=True).stdout.split()
+    want = ["".join(str(describe.evaluate(f, v)) for f in d.outputs.values()) for v in vecs]
+    assert got[:len(want)] == want
+
+
+# --- Liberty: regenerate once per session --------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def fresh_libs(tmp_path_factory, jobs):
+    out = tmp_path_factory.mktemp("lib")
+    run.generate(out, jobs=jobs, work=tmp_path_factory.mktemp("char"))
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_is_current(fresh_libs, corner):
+    committed, fresh = run.lib_path(corner), run.lib_path(corner, fresh_libs)
+    assert committed.exists(), f"{committed} missing: make views"
+    assert fresh.read_text() == committed.read_text(), f"{committed.name} is stale: make views"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_every_cell_with_the_kit(corner, tmp_path):
+    res = sta.check(run.lib_path(corner), corner, tmp_path)
+    assert res.ok, f"missing {res.missing}\n{res.report[-3000:]}"
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_interior_point_resimulates_within_10_percent(name, tmp_path):
+    """One arc per cell, at a (slew, load) point inside a grid cell, on the extracted netlist."""
+    corner = "typ"
+    d = describe.describe(name)
+    arc = d.arcs[0]
+    conv = conventions(corner)
+    tables = read.timing_tables(run.lib_path(corner))[(name, arc.pin, arc.related)]
+    idx1, idx2, _ = tables["cell_rise"]
+    slew, load = float(np.sqrt(idx1[2] * idx1[3])), float(np.sqrt(idx2[3] * idx2[4]))
+    net, top = run.extracted(name, tmp_path)
+    got = measure.arc_points(net, top, d, arc, corner, conv, tmp_path / "sim", [(slew, load)])[0]
+    for key, edge, attr in measure.TABLE_KEYS[:4]:
+        table = read.interpolate(tables[key], slew, load)
+        sim = getattr(got[edge], attr)
+        assert sim == pytest.approx(table, rel=0.10), (key, slew, load)
+
+
+# --- bad input ---------------------------------------------------------------------------------
+
+def test_failed_characterization_leaves_liberty_untouched(tmp_path, monkeypatch):
+    """An arc whose output never switches: one error naming cell and arc, old files kept."""
+    good = {c: run.lib_path(c, tmp_path) for c in ("typ",)}
+    good["typ"].write_text("good\n")
+    d = describe.DESCRIPTIONS["sorl_drv_1"]
+    broken = describe.Arc("A", "X", "positive_unate", ({"A": 0}, {"A": 0}, {"A": 0}))
+    monkeypatch.setitem(describe.DESCRIPTIONS, "sorl_drv_1",
+                        describe.Description(d.inputs, d.outputs, (broken,), d.footprint))
+    monkeypatch.setattr(run.cells, "CELLS", {"sorl_drv_1": cells.CELLS["sorl_drv_1"]})
+    with pytest.raises(CharError, match=r"sorl_drv_1 .*A->X"):
+        run.generate(tmp_path, jobs=1, corners=("typ",), work=tmp_path / "char", log=lambda *_: None)
+    assert good["typ"].read_text() == "good\n"
+    assert not list(tmp_path.glob("*.tmp"))
