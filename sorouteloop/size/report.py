@@ -22,6 +22,11 @@ REPORTS = Path("reports/size")
 UNITS = {"toggle_ghz": "GHz", "energy_fj": "fJ", "area_um2": "um²"}
 
 
+def _load_energy_fj(b) -> float:
+    from sorouteloop.simulate.ngspice import CORNERS
+    return (b.load.c_ff + b.load.receiver_ff) * CORNERS["typ"].vdd ** 2 / 2
+
+
 def _load(cell: str, mode: str, path: Path | None = None) -> optuna.Study | None:
     path = path or study.default_path(cell, mode)
     return study.open_existing(path, cell, mode) if path.exists() else None
@@ -126,6 +131,7 @@ def write(cell: str, layout_path: Path | None = None, schematic_path: Path | Non
     lines = [f"# Sizing of {cell}", "",
              f"Scores (typ): toggle rate, energy per transition, area; slow corner ({b.slow_ghz:g} GHz pattern) "
              f"as a constraint. Load: {b.load.describe()}. Input ramp {b.slew_ps:g} ps. "
+             f"The track alone takes C·V²/2 = {_load_energy_fj(b):.1f} fJ of each transition's energy. "
              f"Search space: `{lay.user_attrs['space']}`.", "",
              f"![Pareto fronts]({png.name})", "",
              f"**Post-layout study** (`{study.default_path(cell, 'layout')}`): {_runs(lay)}.", ""]

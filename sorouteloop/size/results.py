@@ -53,14 +53,25 @@ def baseline(st: optuna.Study) -> Point | None:
     return None
 
 
+def committed_point(st: optuna.Study, current: dict) -> Point | None:
+    """The evaluated trial with the currently committed parameters (after an earlier write-back),
+    else the study's baseline."""
+    for t in study.completed(st, feasible_only=False):
+        p = point(st, t)
+        if all(current.get(k) == v for k, v in p.params.items()):
+            return p
+    return baseline(st)
+
+
 def ranked(front_pts: list[Point], base: Point | None) -> list[Point]:
     """Front points in order of preference: those that dominate the committed point first (if any),
-    then by distance to the utopia corner of the front (objectives scaled to [0, 1])."""
+    then by relative distance to the front's utopia corner (each objective in fractions of its
+    best value, so a 1 % change counts the same in every objective)."""
     if not front_pts:
         return []
     pts = np.array([pareto.as_min(p.values) for p in front_pts])
-    lo, span = pareto.normaliser(pts)
-    dist = np.linalg.norm((pts - lo) / span, axis=1)
+    lo = pts.min(axis=0)
+    dist = np.linalg.norm((pts - lo) / np.where(lo != 0, np.abs(lo), 1.0), axis=1)
     better = [base is not None and base.slow_margin_v >= 0
               and pareto.dominates(pareto.as_min(p.values), pareto.as_min(base.values)) for p in front_pts]
     order = sorted(range(len(front_pts)), key=lambda i: (not better[i], dist[i]))

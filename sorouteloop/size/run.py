@@ -5,6 +5,7 @@ Exit codes: 0 done; 1 no feasible or no clean point; 2 bad input (one line on st
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import sys
 import time
@@ -66,7 +67,7 @@ def record_run(st, jobs: int, seconds: float, evals: int) -> None:
 
 def choose(a: argparse.Namespace, st) -> int:
     """Finalists, the chosen point and the write-back; stored in the study for the report."""
-    base = results.baseline(st)
+    base = results.committed_point(st, dataclasses.asdict(cells.params(a.cell)))
     ranked = results.ranked(results.front(results.feasible(st)), base)
     if not ranked:
         print(f"{a.cell}: no feasible point (all failed or break the slow corner)", file=sys.stderr)
