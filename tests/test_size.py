@@ -90,7 +90,7 @@ def test_resume_after_kill_loses_nothing(tmp_path, jobs):
     db = tmp_path / "r.db"
     n = 8
     args = [CELL, "--study", str(db), "--trials", str(n), "--jobs", str(min(jobs, 2)), "--no-write",
-            "--finalists", "1", "--seed", "3", *NARROW]
+            "--finalists", "0", "--seed", "3", *NARROW]
     env = {**os.environ, "PDK": "ihp-sg13g2"}
     p = subprocess.Popen([sys.executable, "-m", "sorouteloop", "size", *args], env=env,
                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)

@@ -49,10 +49,13 @@ def _driver() -> Bench:
 
 
 def _mux4() -> Bench:
-    """Toggle A0 with the configuration selecting it: D0 = D1 = 0 written through WE (a pulse)."""
+    """Toggle A0 with the configuration selecting it: D0 = D1 = 0 written through WE (a pulse).
+    Provisional until the mux lands with its stimulus: bit k from Dk while WE is high (mux.py:
+    {bit1, bit0} = k selects A<k>); X = A<k>. At the committed sizes the mux holds the slow
+    pattern at 50 MHz but not at 200 MHz on the track: the sizing has to find that."""
     quiet = {"A1": 0, "A2": 0, "A3": 0}
     return Bench("A0", "X", static=quiet,
-                 setup=[{"D0": 0, "D1": 0, "WE": 0}, {"WE": 1}, {"WE": 0}], slow_ghz=0.5)
+                 setup=[{"D0": 0, "D1": 0, "WE": 0}, {"WE": 1}, {"WE": 0}], slow_ghz=0.2)
 
 
 BENCHES = {"sorl_drv_1": _driver, "sorl_drv_2": _driver, "sorl_drv_4": _driver,

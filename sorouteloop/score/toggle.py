@@ -10,8 +10,8 @@ Definitions (the same for every cell and mode):
                 the end of its half period within 10 % of the expected rail (function + swing).
                 Its worst margin (V) is the constraint: >= 0 holds.
 
-Run 1 (step) gives the energy and the settle times, whose slower one predicts f0; run 2 checks
-instances at f0 x FACTORS side by side in one deck and interpolates the swing margin to zero.
+Run 1 (step) gives the energy and the settle times, whose slower one predicts f0; run 2 drives
+the input at f0 x FACTORS in turn and interpolates the swing margin to zero.
 """
 from __future__ import annotations
 
@@ -27,12 +27,15 @@ from sorouteloop.score.bench import Bench
 from sorouteloop.simulate import ngspice
 
 TOL = LIB["swing_tolerance"]
-FACTORS = (0.85, 0.95, 1.05, 1.15, 1.3, 1.5)  # around f0 (from the step run)
-SHIFT = 1.75             # grid moved by about its span when all factors pass (or all fail)
+FACTORS = (0.9, 1.0, 1.1, 1.2, 1.35)  # around f0 (from the step run), ascending
+SHIFT = 1.5              # grid moved by about its span when all factors pass (or all fail)
 TRIES = 4
 SETTLE_NS = 4.0          # step run: each level held this long; slower cells fail as "no settle"
 STEP_PS = 5.0
+TMAX_PS = 10.0           # largest time step at least; a fraction of the shortest half period above
+STEPS_PER_HALF = 40
 SLOW_PATTERN = (0, 1, 0, 0, 1, 1, 0, 1, 0)
+SCORE_VERSION = 2        # bump when a definition or method changes: studies keep one version
 PERIODS = 3              # steady-state periods of each instance in run 2 (the last is checked)
 
 
@@ -85,9 +88,9 @@ def _instance(tag: str, ports: list[str], top: str, b: Bench) -> list[str]:
 
 
 def _deck(title: str, netlist: Path, top: str, corner: ngspice.Corner, body: list[str],
-          tstop_ns: float, vectors: list[str]) -> str:
+          tstop_ns: float, vectors: list[str], tmax_ps: float = TMAX_PS) -> str:
     return "\n".join([f"* {title}", ngspice.header(corner), f".include {Path(netlist).resolve()}",
-                      *body, f".tran {STEP_PS:g}p {tstop_ns:.4f}n 0 {2 * STEP_PS:g}p",
+                      *body, f".tran {STEP_PS:g}p {tstop_ns:.4f}n 0 {max(tmax_ps, TMAX_PS):.3g}p",
                       ".control", "run", f"wrdata out.txt {' '.join(vectors)}", ".endc", ".end", ""])
 
 
@@ -124,7 +127,7 @@ def step_run(netlist: Path, top: str, b: Bench, work: Path) -> tuple[float, tupl
             f"Vin_s in_s 0 {_pwl([(0, 0), (t0, 0), (t0 + slew, c.vdd), (t1, c.vdd), (t1 + slew, 0)])}",
             *_instance("s", ports, top, b)]
     ngspice.run(_deck(f"{top}: step", netlist, top, c, body, tstop, ["v(in_s)", "v(out_s)", "i(vvdd_s)"]),
-                work, "step")
+                work, "step")  # TMAX_PS: the energy integral needs the fine steps
     d = _read(work, ["in", "out", "i"])
     t, out = d["time"], d["out"]
     hi, lo = c.vdd * (1 - TOL), c.vdd * TOL
@@ -140,38 +143,36 @@ def step_run(netlist: Path, top: str, b: Bench, work: Path) -> tuple[float, tupl
     return float(energy_fj), (settle if first_up else settle[::-1])
 
 
-def _square(t_start: float, period: float, t_end: float, vdd: float, slew: float) -> str:
-    pts, k, level = [(0.0, 0.0)], 0, 0
-    while True:
-        t = t_start + k * period / 2
-        if t >= t_end:
-            break
-        pts += [(t, level * vdd), (t + slew, (1 - level) * vdd)]
-        level, k = 1 - level, k + 1
-    return _pwl(pts)
+def _segments(t0: float, freqs: list[float], vdd: float, slew_ps: float) -> tuple[str, list[tuple[float, float]]]:
+    """One input, PERIODS square-wave periods at each frequency in turn; returns the PWL source
+    and each segment's checked window (its last period)."""
+    pts, t, level, windows = [(0.0, 0.0)], t0, 0, []
+    for f in freqs:
+        half, slew = 0.5 / f, min(slew_ps * 1e-3, 0.25 / f)
+        for _ in range(2 * PERIODS):
+            pts += [(t, level * vdd), (t + slew, (1 - level) * vdd)]
+            level, t = 1 - level, t + half
+        windows.append((t - 2 * half, t))
+    return _pwl(pts), windows
 
 
 def _margins(netlist: Path, top: str, ports: list[str], b: Bench, freqs: list[float],
              work: Path) -> list[float]:
-    """Steady-state swing margin (V) at each frequency; each instance toggles for its own last
-    PERIODS periods before the common stop time (the fast ones start late)."""
+    """Steady-state swing margin (V) at each frequency: one instance driven at each frequency in
+    turn (PERIODS periods each, the last one checked). One instance, not one per frequency: the
+    cost of a run grows with devices x time points, and idle copies would count in every point."""
     c = ngspice.corner("typ")
     t0 = b.setup_ns + 0.2
-    tstop = t0 + PERIODS / min(freqs)
-    body = [*_held_sources(b, c.vdd)]
-    for k, f in enumerate(freqs):
-        slew = min(b.slew_ps * 1e-3, 0.25 / f)
-        start = tstop - PERIODS / f
-        body += [f"Vvdd_{k} vdd_{k} 0 {c.vdd}", f"Vin_{k} in_{k} 0 {_square(start, 1 / f, tstop, c.vdd, slew)}",
-                 *_instance(str(k), ports, top, b)]
-    names = [f"out{k}" for k in range(len(freqs))]
-    ngspice.run(_deck(f"{top}: toggle", netlist, top, c, body, tstop,
-                      [f"v(out_{k})" for k in range(len(freqs))]), work, "toggle")
-    d = _read(work, names)
+    src, windows = _segments(t0, freqs, c.vdd, b.slew_ps)
+    body = [*_held_sources(b, c.vdd), f"Vvdd_t vdd_t 0 {c.vdd}", f"Vin_t in_t 0 {src}",
+            *_instance("t", ports, top, b)]
+    tmax = 1e3 * 0.5 / max(freqs) / STEPS_PER_HALF
+    ngspice.run(_deck(f"{top}: toggle", netlist, top, c, body, windows[-1][1], ["v(out_t)"], tmax), work, "toggle")
+    d = _read(work, ["out"])
     t = d["time"]
     margins = []
-    for k, f in enumerate(freqs):
-        v = d[names[k]][t >= tstop - 1 / f]
+    for w0, w1 in windows:
+        v = d["out"][(t >= w0) & (t <= w1)]
         margins.append(float(min(v.max() - c.vdd * (1 - TOL), c.vdd * TOL - v.min())))
     return margins
 
@@ -211,7 +212,8 @@ def slow_run(netlist: Path, top: str, b: Bench, work: Path) -> float:
     body = [f"Vvdd_w vdd_w 0 {c.vdd}", *_held_sources(b, c.vdd),
             f"Vin_w in_w 0 {_levels_pwl(changes, c.vdd, min(b.slew_ps * 1e-3, half / 4))}",
             *_instance("w", ports, top, b)]
-    ngspice.run(_deck(f"{top}: slow", netlist, top, c, body, tstop, ["v(out_w)"]), work, "slow")
+    ngspice.run(_deck(f"{top}: slow", netlist, top, c, body, tstop, ["v(out_w)"], 1e3 * half / STEPS_PER_HALF),
+                work, "slow")
     d = _read(work, ["out"])
     worst = math.inf
     for k, bit in enumerate(SLOW_PATTERN):

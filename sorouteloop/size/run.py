@@ -32,14 +32,15 @@ def parse(argv: list[str] | None) -> argparse.Namespace:
                     help="override or fix (NAME=VALUE) a search range; repeatable")
     ap.add_argument("--sampler", choices=loop.SAMPLERS, default="tpe")
     ap.add_argument("--seed", type=int, default=0)
-    ap.add_argument("--finalists", type=int, default=finalize.FINALISTS)
+    ap.add_argument("--finalists", type=int, default=finalize.FINALISTS,
+                    help="front points through the kit checks (0: search only, nothing chosen)")
     ap.add_argument("--no-write", action="store_true", help="never write params/<cell>.json")
     ap.add_argument("--no-report", action="store_true", help="skip reports/size/<cell>.md")
     ap.add_argument("--report-only", action="store_true", help="only rewrite the report from the studies")
     ap.add_argument("--quiet", action="store_true")
     a = ap.parse_args(argv)
-    if a.trials < 1 or a.jobs < 1:
-        ap.error("--trials and --jobs must be at least 1")
+    if a.trials < 1 or a.jobs < 1 or a.finalists < 0:
+        ap.error("--trials and --jobs must be at least 1, --finalists at least 0")
     return a
 
 
@@ -72,6 +73,9 @@ def choose(a: argparse.Namespace, st) -> int:
     if not ranked:
         print(f"{a.cell}: no feasible point (all failed or break the slow corner)", file=sys.stderr)
         return 1
+    if a.finalists == 0:
+        print(f"{a.cell}: search only (--finalists 0): nothing chosen or written", flush=True)
+        return 0
     work = study.BUILD / "final" / a.cell
     fins = finalize.finalists(a.cell, ranked, work, a.finalists)
     for f in fins:

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import optuna
 
+from sorouteloop.score.toggle import SCORE_VERSION
 from sorouteloop.size.evaluate import OBJECTIVES
 
 BUILD = Path("build/size")
@@ -104,7 +105,7 @@ def create(path: Path, cell: str, mode: str, space_json: str, meta: dict) -> opt
     path.parent.mkdir(parents=True, exist_ok=True)
     st = optuna.create_study(storage=storage(path), study_name=study_name(cell, mode),
                              directions=list(OBJECTIVES.values()))
-    for k, v in {"cell": cell, "mode": mode, "space": space_json, **meta}.items():
+    for k, v in {"cell": cell, "mode": mode, "space": space_json, "score_version": SCORE_VERSION, **meta}.items():
         st.set_user_attr(k, v)
     return st
 
@@ -120,6 +121,10 @@ def open_existing(path: Path, cell: str, mode: str, space_json: str | None = Non
                          "(another cell or mode?)") from None
     except Exception as exc:  # sqlalchemy errors of a damaged file
         raise StudyError(f"study file {path} cannot be opened ({type(exc).__name__}); left untouched") from None
+    version = st.user_attrs.get("score_version", 1)
+    if space_json is not None and version != SCORE_VERSION:
+        raise StudyError(f"study {path} was scored with score version {version}, this code is version "
+                         f"{SCORE_VERSION}; start a new study with --study PATH")
     stored = st.user_attrs.get("space")
     if space_json is not None and stored != space_json:
         raise StudyError(f"search space differs from the one study {path} began with "
