@@ -70,3 +70,14 @@ def test_every_cell_has_schematic_and_model():
     for name in cells.CELLS:
         assert f".SUBCKT {name} " in schematics.render(name)
         assert f"module {name} (" in text, name
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_pins_reachable(name, tmp_path):
+    """Every signal pin holds a Via1 on a track whose Metal2 pad keeps Mn.b from the cell's own
+    Metal2 (a pin under an internal strap has no access point for the router, DRT-0073)."""
+    from sorouteloop.signoff import pins
+    gds = tmp_path / f"{name}.gds"
+    cells.draw(name).write(gds)
+    assert pins.off_grid(gds, name) == []
+    assert pins.no_access(gds, name) == []
