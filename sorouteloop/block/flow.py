@@ -54,7 +54,12 @@ def write_inputs(work: Path) -> Path:
         f"tapcell -tapcell_master sorl_tap_1 -distance {TAP_DISTANCE_UM}\n")
     keep = " ".join(slc.custom_drivers())
     (work / "pre_floorplan.tcl").write_text(
-        "# the resizer removes buffers it does not know are wanted (RSZ-0026): keep our track drivers\n"
+        "# the resizer removes buffers it does not know are wanted (RSZ-0026): keep our track drivers.\n"
+        "# Instances marked dont_touch are skipped by later global connections (ODB-0383), so their\n"
+        "# supply pins are connected first.\n"
+        "add_global_connection -net VDD -pin_pattern {^VDD$} -power\n"
+        "add_global_connection -net VSS -pin_pattern {^VSS$} -ground\n"
+        "global_connect\n"
         f"foreach inst {{{keep}}} {{ set_dont_touch [get_cells $inst] }}\n")
     ours = [n for n, s in cells.CELLS.items() if s.kind == "fill"]
     core = f"{CORE_MARGIN_UM} {CORE_MARGIN_UM} {DIE_UM - CORE_MARGIN_UM} {DIE_UM - CORE_MARGIN_UM}"
@@ -79,6 +84,7 @@ def write_inputs(work: Path) -> Path:
         f"export FILL_CELLS = {' '.join(ours + KIT_FILL)}",
         f"export DONT_USE_CELLS += {' '.join(n for n in cells.CELLS if n.startswith('sorl_drv'))}",
         "export GPL_TIMING_DRIVEN = 0",
+        "export DONT_BUFFER_PORTS = 1",
         "export SKIP_INCREMENTAL_REPAIR = 1",
         f"export NUM_CORES = {os.cpu_count() or 2}",
         "",
