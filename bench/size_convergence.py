@@ -46,7 +46,7 @@ def history(st: optuna.Study) -> list[np.ndarray | None]:
     done = [t for t in st.get_trials() if t.state in (S.COMPLETE, S.FAIL)
             and t.user_attrs.get("failure_stage") != "interrupted"]
     done.sort(key=lambda t: t.datetime_complete)
-    return [pareto.as_min(t.values) if t.state == S.COMPLETE and t.user_attrs.get("slow_margin_v", -1) >= 0
+    return [pareto.as_min(study.values(st, t)) if t.state == S.COMPLETE and t.user_attrs.get("slow_margin_v", -1) >= 0
             else None for t in done]
 
 

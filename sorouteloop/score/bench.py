@@ -8,7 +8,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from sorouteloop.layout.spec import CellError
-from sorouteloop.score.load import TRACK, TrackLoad
+from sorouteloop.score.load import LOCAL, TRACK, TrackLoad
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -24,6 +24,7 @@ class Bench:
     load: TrackLoad = TRACK
     slow_ghz: float = 0.5           # slow corner: function and swing must hold at this frequency
     slew_ps: float = 30.0           # input ramp (0-100 %) of the ideal source
+    extra: tuple[str, ...] = ()     # more objectives (size/evaluate.py DIRECTIONS), e.g. glitch_reduction
 
     @property
     def setup_ns(self) -> float:
@@ -58,8 +59,16 @@ def _mux4() -> Bench:
                  setup=[{"D0": 0, "D1": 0, "WE": 0}, {"WE": 1}, {"WE": 0}], slow_ghz=0.2)
 
 
+def _rxta() -> Bench:
+    """The receiver V -> Y with quiet aggressors (A, B low: A_I = B_I = 1, A_D = B_D = 0, both
+    adjust stacks off), driving a local 20 um wire; its glitch reduction on the crosstalk study's
+    coupled track is the extra objective (score/glitch.py)."""
+    quiet = {"A_I": 1, "A_D": 0, "B_I": 1, "B_D": 0}
+    return Bench("V", "Y", static=quiet, load=LOCAL, slow_ghz=1.0, extra=("glitch_reduction",))
+
+
 BENCHES = {"sorl_drv_1": _driver, "sorl_drv_2": _driver, "sorl_drv_4": _driver,
-           "sorl_mux4_1": _mux4}
+           "sorl_mux4_1": _mux4, "sorl_rxta_1": _rxta}
 
 
 def for_cell(name: str) -> Bench:

@@ -58,4 +58,5 @@ class TrackLoad:
         return lines
 
 
-TRACK = TrackLoad()
+TRACK = TrackLoad()                        # what drivers and muxes drive
+LOCAL = TrackLoad(length_um=20.0)          # a receiver's output: a short local wire and one gate

@@ -7,6 +7,7 @@ the two modes search the same feasible space.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import time
@@ -23,7 +24,31 @@ from sorouteloop.simulate.ngspice import SimError
 
 MODES = ("layout", "schematic")
 # objective name -> optuna direction (one source of truth for the loop, the plots and the reports)
-OBJECTIVES = {"toggle_ghz": "maximize", "energy_fj": "minimize", "area_um2": "minimize"}
+DIRECTIONS = {"toggle_ghz": "maximize", "energy_fj": "minimize", "area_um2": "minimize",
+              "glitch_reduction": "maximize"}
+OBJECTIVES = {k: DIRECTIONS[k] for k in ("toggle_ghz", "energy_fj", "area_um2")}  # every cell
+
+
+def objectives(cell: str) -> dict[str, str]:
+    """The cell's objectives: the common three plus its bench's extra scores (the receiver's
+    glitch reduction)."""
+    return {**OBJECTIVES, **{k: DIRECTIONS[k] for k in bench.for_cell(cell).extra}}
+
+
+def glitch_reduction(net: Path, top: str, work: Path) -> float:
+    """Adapter to the crosstalk study's score (score/glitch.py, theirs): the fraction by which the
+    cell reduces the glitch on the coupled track, from its netlist."""
+    try:
+        from sorouteloop.score import glitch
+    except ImportError:
+        raise CandidateError("glitch", "score/glitch.py (crosstalk study) is not there yet") from None
+    fn = getattr(glitch, "reduction", None)
+    if fn is None:
+        raise CandidateError("glitch", "score/glitch.py has no reduction(netlist, top, work) yet")
+    try:
+        return float(fn(net, top, work))
+    except (SimError, RuntimeError, ValueError) as exc:
+        raise CandidateError("glitch", str(exc)) from None
 
 
 class CandidateError(RuntimeError):
@@ -84,6 +109,8 @@ def evaluate(cell: str, values: dict, work: Path, mode: str = "layout", keep: bo
     unless ``keep``."""
     if mode not in MODES:
         raise ValueError(f"mode {mode!r} not in {MODES}")
+    # one evaluation = one core: ngspice's OpenMP threads only spin against the other workers
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     secs: dict[str, float] = {}
@@ -109,13 +136,15 @@ def evaluate(cell: str, values: dict, work: Path, mode: str = "layout", keep: bo
         net, top = schematic_netlist(cell, p, work)
     secs["magic"] = time.perf_counter() - t
     t = time.perf_counter()
+    b = bench.for_cell(cell)
     try:
-        s = toggle.score(net, top, bench.for_cell(cell), work / "sim")
+        s = toggle.score(net, top, b, work / "sim")
     except (SimError, toggle.ScoreError) as exc:
         raise CandidateError("simulate", str(exc)) from None
+    extra = {"glitch_reduction": glitch_reduction(net, top, work / "glitch")} if "glitch_reduction" in b.extra else {}
     secs["simulate"] = time.perf_counter() - t
     if not keep:
         shutil.rmtree(work, ignore_errors=True)
-    return Evaluation({"toggle_ghz": s.toggle_ghz, "energy_fj": s.energy_fj, "area_um2": area.area_um2(cd)},
+    return Evaluation({"toggle_ghz": s.toggle_ghz, "energy_fj": s.energy_fj, "area_um2": area.area_um2(cd), **extra},
                       s.slow_margin_v, s.settle_ps, s.toggle_bounded,
                       {k: round(v, 3) for k, v in secs.items()})

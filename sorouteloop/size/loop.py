@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import multiprocessing as mp
 import os
+import signal
 import time
 import traceback
 from dataclasses import dataclass
@@ -18,7 +19,7 @@ import numpy as np
 import optuna
 
 from sorouteloop.size import pareto, space, study
-from sorouteloop.size.evaluate import OBJECTIVES, CandidateError, evaluate
+from sorouteloop.size.evaluate import CandidateError, evaluate, objectives
 
 SAMPLERS = ("tpe", "nsga2")
 POLL_S = 2.0
@@ -68,7 +69,7 @@ def run_one(st: optuna.Study, job: Job, dists: dict, fixed: dict) -> None:
         if k != "values":
             trial.set_user_attr(k, v)
     trial.set_constraint("slow_corner", -ev.slow_margin_v)  # feasible when <= 0: margin >= 0 V
-    st.tell(trial, [ev.values[k] for k in OBJECTIVES])
+    st.tell(trial, [ev.values[k] for k in objectives(job.cell)])
 
 
 def worker(job: Job, wid: int, parent: int) -> None:
@@ -95,12 +96,16 @@ def progress_line(st: optuna.Study, job: Job, t0: float, done0: int) -> str:
     parts = [f"{job.cell} [{job.mode}] {c['done']}/{job.trials} done, {c['failed']} failed, "
              f"{c['infeasible']} infeasible (slow)"]
     if feas:
-        pts = np.array([pareto.as_min(t.values) for t in feas])
+        pts = np.array([pareto.as_min(study.values(st, t)) for t in feas])
         v = np.array([t.values for t in feas])
         parts.append(f"front {int(pareto.front_mask(pts).sum())} | best toggle {v[:, 0].max():.3f} GHz, "
                      f"energy {v[:, 1].min():.1f} fJ, area {v[:, 2].min():.2f} um2")
     parts.append(f"{rate:.1f} evals/min")
     return " | ".join(parts)
+
+
+def _interrupt(signum, frame):
+    raise KeyboardInterrupt
 
 
 def run(job: Job, jobs: int = 1, quiet: bool = False) -> optuna.Study:
@@ -111,6 +116,7 @@ def run(job: Job, jobs: int = 1, quiet: bool = False) -> optuna.Study:
     t0, done0, last = time.time(), study.counts(st)["done"], ""
     for p in procs:
         p.start()
+    previous = signal.signal(signal.SIGTERM, _interrupt)  # kill PID stops as Ctrl-C does
     try:
         while any(p.is_alive() for p in procs):
             time.sleep(POLL_S)
@@ -126,6 +132,8 @@ def run(job: Job, jobs: int = 1, quiet: bool = False) -> optuna.Study:
         n = study.requeue_interrupted(st)
         print(f"stopped: {n} running evaluation(s) queued again; continue with --resume", flush=True)
         raise
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     for p in procs:
         p.join()
     if not quiet:

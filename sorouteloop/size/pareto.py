@@ -1,16 +1,14 @@
-"""Pareto front, knee point and hypervolume over the OBJECTIVES (all turned into minimisation)."""
+"""Pareto front, knee point and hypervolume over the objectives (all turned into minimisation)."""
 from __future__ import annotations
 
 import numpy as np
 
-from sorouteloop.size.evaluate import OBJECTIVES
-
-SIGNS = np.array([-1.0 if d == "maximize" else 1.0 for d in OBJECTIVES.values()])
+from sorouteloop.size.evaluate import DIRECTIONS
 
 
-def as_min(values: dict[str, float] | list[float]) -> np.ndarray:
-    v = [values[k] for k in OBJECTIVES] if isinstance(values, dict) else list(values)
-    return np.asarray(v, dtype=float) * SIGNS
+def as_min(values: dict[str, float]) -> np.ndarray:
+    """Objective values (in their dict order) with the maximised ones negated."""
+    return np.array([-v if DIRECTIONS[k] == "maximize" else v for k, v in values.items()], dtype=float)
 
 
 def dominates(a: np.ndarray, b: np.ndarray) -> bool:

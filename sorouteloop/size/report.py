@@ -16,10 +16,10 @@ import optuna  # noqa: E402
 
 from sorouteloop.score.bench import for_cell  # noqa: E402
 from sorouteloop.size import results, study  # noqa: E402
-from sorouteloop.size.evaluate import OBJECTIVES, CandidateError, evaluate  # noqa: E402
+from sorouteloop.size.evaluate import CandidateError, evaluate  # noqa: E402
 
 REPORTS = Path("reports/size")
-UNITS = {"toggle_ghz": "GHz", "energy_fj": "fJ", "area_um2": "um²"}
+UNITS = {"toggle_ghz": "GHz", "energy_fj": "fJ", "area_um2": "um²", "glitch_reduction": "fraction"}
 
 
 def _load_energy_fj(b) -> float:
@@ -71,7 +71,7 @@ def _table(points: list[results.Point], limit: int = 12) -> list[str]:
     if not points:
         return ["(no feasible point)"]
     names = sorted(points[0].params)
-    head = ["trial"] + [f"{k} ({UNITS[k]})" for k in OBJECTIVES] + ["slow margin (V)"] + names
+    head = ["trial"] + [f"{k} ({UNITS[k]})" for k in points[0].values] + ["slow margin (V)"] + names
     rows = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     rows += ["| " + " | ".join(p.row()) + " |" for p in points[:limit]]
     if len(points) > limit:
@@ -84,7 +84,7 @@ def _delta(a: dict, b: dict) -> str:
 
 
 def _pct(a: dict, b: dict) -> str:
-    return ", ".join(f"{k} {100 * (b[k] - a[k]) / a[k]:+.1f} %" for k in OBJECTIVES)
+    return ", ".join(f"{k} {100 * (b[k] - a[k]) / a[k]:+.1f} %" for k in a if a[k])
 
 
 def _runs(st: optuna.Study) -> str:

@@ -8,7 +8,6 @@ import numpy as np
 import optuna
 
 from sorouteloop.size import pareto, study
-from sorouteloop.size.evaluate import OBJECTIVES
 
 
 @dataclass
@@ -20,7 +19,7 @@ class Point:
     baseline: bool = False
 
     def row(self) -> list[str]:
-        return ([f"{self.number}"] + [f"{self.values[k]:.4g}" for k in OBJECTIVES]
+        return ([f"{self.number}"] + [f"{v:.4g}" for v in self.values.values()]
                 + [f"{self.slow_margin_v:+.3f}"] + [f"{self.params[k]:g}" for k in sorted(self.params)])
 
 
@@ -31,7 +30,7 @@ def fixed_params(st: optuna.Study) -> dict:
 
 def point(st: optuna.Study, t: optuna.trial.FrozenTrial) -> Point:
     params = {**fixed_params(st), **{k: (round(v, 4) if isinstance(v, float) else v) for k, v in t.params.items()}}
-    return Point(t.number, params, dict(zip(OBJECTIVES, t.values)), t.user_attrs.get("slow_margin_v", float("nan")),
+    return Point(t.number, params, study.values(st, t), t.user_attrs.get("slow_margin_v", float("nan")),
                  bool(t.user_attrs.get("baseline")))
 
 

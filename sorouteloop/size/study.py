@@ -15,7 +15,7 @@ from pathlib import Path
 import optuna
 
 from sorouteloop.score.toggle import SCORE_VERSION
-from sorouteloop.size.evaluate import OBJECTIVES
+from sorouteloop.size.evaluate import OBJECTIVES, objectives
 
 BUILD = Path("build/size")
 SQLITE_MAGIC = b"SQLite format 3\x00"
@@ -104,7 +104,8 @@ def create(path: Path, cell: str, mode: str, space_json: str, meta: dict) -> opt
         raise StudyError(f"study {path} exists: continue it with --resume, or name another with --study")
     path.parent.mkdir(parents=True, exist_ok=True)
     st = optuna.create_study(storage=storage(path), study_name=study_name(cell, mode),
-                             directions=list(OBJECTIVES.values()))
+                             directions=list(objectives(cell).values()))
+    meta = {"objectives": json.dumps(list(objectives(cell))), **meta}
     for k, v in {"cell": cell, "mode": mode, "space": space_json, "score_version": SCORE_VERSION, **meta}.items():
         st.set_user_attr(k, v)
     return st
@@ -162,6 +163,15 @@ def counts(st: optuna.Study) -> dict[str, int]:
         elif t.state == S.WAITING:
             c["queued"] += 1
     return c
+
+
+def names(st: optuna.Study) -> list[str]:
+    """The study's objective names, in Optuna's order."""
+    return json.loads(st.user_attrs.get("objectives", "null")) or list(OBJECTIVES)
+
+
+def values(st: optuna.Study, t: optuna.trial.FrozenTrial) -> dict[str, float]:
+    return dict(zip(names(st), t.values))
 
 
 def completed(st: optuna.Study, feasible_only: bool = True) -> list[optuna.trial.FrozenTrial]:
