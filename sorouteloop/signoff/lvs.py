@@ -33,8 +33,8 @@ def cdl_to_spice_x(text: str) -> str:
     return re.sub(r"^(M\S*)(\s)", r"X\1\2", text, flags=re.M)
 
 
-def klayout(gds: Path, top: str, schematic: str, run_dir: Path) -> LvsResult:
-    """The kit's run_lvs.py (flat mode) on ``gds``/``top`` against the schematic text."""
+def klayout(gds: Path, top: str, schematic: str, run_dir: Path, run_mode: str = "flat") -> LvsResult:
+    """The kit's run_lvs.py (flat mode; deep for a block) on ``gds``/``top`` against the schematic."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lvsdb"):
@@ -42,7 +42,7 @@ def klayout(gds: Path, top: str, schematic: str, run_dir: Path) -> LvsResult:
     net = run_dir / f"{top}.cdl"
     net.write_text(schematic)
     cmd = [kit.klayout_python(), str(kit.lvs_runner()), f"--layout={gds}", f"--netlist={net}",
-           f"--run_dir={run_dir}", f"--topcell={top}"]
+           f"--run_dir={run_dir}", f"--topcell={top}", f"--run_mode={run_mode}"]
     proc = subprocess.run(cmd, capture_output=True, text=True, env=kit.env())
     log = proc.stdout + proc.stderr
     (run_dir / "run_lvs.log").write_text(log)
