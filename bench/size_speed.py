@@ -15,6 +15,7 @@ import argparse
 import json
 import os
 import random
+import resource
 import shutil
 import statistics
 import time
@@ -39,8 +40,15 @@ def sample(cell: str, ranges: dict, rng: random.Random) -> dict:
     return vals
 
 
+def cpu_s() -> float:
+    """CPU seconds of this process and its finished children (the tools)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
 def stages_once(cell: str, vals: dict, work: Path) -> dict[str, float]:
     t = {}
+    c0 = cpu_s()
     s = time.perf_counter()
     p = cells.params(cell, **vals)
     p.check()
@@ -69,13 +77,14 @@ def stages_once(cell: str, vals: dict, work: Path) -> dict[str, float]:
     s = time.perf_counter()
     evaluate.check_and_extract(gds, top, work / "loop_magic")
     t["loop_magic"] = time.perf_counter() - s
+    t["cpu_all_stages"] = cpu_s() - c0
     return t
 
 
 def part1(cell: str, n: int) -> dict:
     ranges = space.load(cell)
     rng = random.Random(1)
-    rows, fails, loop_totals = [], 0, []
+    rows, fails, loop_totals, loop_cpu = [], 0, [], []
     for i in range(n):
         vals = sample(cell, ranges, rng)
         try:
@@ -83,17 +92,19 @@ def part1(cell: str, n: int) -> dict:
         except Exception as exc:
             fails += 1
             print(f"  candidate {i} failed: {exc}")
-        s = time.perf_counter()
+        s, c = time.perf_counter(), cpu_s()
         try:
             evaluate.evaluate(cell, vals, OUT / "evals" / f"c{i}")
             loop_totals.append(time.perf_counter() - s)
+            loop_cpu.append(cpu_s() - c)
         except evaluate.CandidateError:
             pass
     shutil.rmtree(OUT / "stages", ignore_errors=True)
     med = {k: statistics.median(r[k] for r in rows) for k in rows[0]}
     per_eval = statistics.mean(loop_totals)
+    cpu = statistics.mean(loop_cpu)
     return {"cell": cell, "n": n, "failed": fails, "median_s": med, "loop_eval_s": per_eval,
-            "evals_per_core_min": 60 / per_eval}
+            "loop_eval_cpu_s": cpu, "evals_per_core_min": 60 / per_eval, "evals_per_cpu_min": 60 / cpu}
 
 
 def part2(cell: str, jobs_list: list[int], per_job: int) -> dict:
@@ -111,7 +122,7 @@ def part2(cell: str, jobs_list: list[int], per_job: int) -> dict:
         rate = (len(timed) - 1) / (timed[-1] - timed[0]) * 60
         res[j] = {"evals": len(ends), "evals_per_min": rate}
         print(f"  {j} worker(s): {rate:.1f} evals/min ({len(ends)} evals)", flush=True)
-    r1 = res[jobs_list[0]]["evals_per_min"] / jobs_list[0]
+    r1 = res[jobs_list[0]]["evals_per_min"] / jobs_list[0]  # per worker with the fewest workers
     for j in jobs_list:
         res[j]["speedup_vs_linear"] = res[j]["evals_per_min"] / (j * r1)
     return res
@@ -123,20 +134,24 @@ def main() -> None:
     ap.add_argument("--n", type=int, default=12)
     ap.add_argument("--jobs", type=int, nargs="+", default=[1, 2, 4])
     ap.add_argument("--per-job", type=int, default=10, help="timed evaluations per worker in part 2")
+    ap.add_argument("--skip-part2", action="store_true")
     a = ap.parse_args()
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
     OUT.mkdir(parents=True, exist_ok=True)
     load0 = os.getloadavg()[0]
     print(f"{a.cell}: part 1, {a.n} candidates on one core", flush=True)
     p1 = part1(a.cell, a.n)
     for k, v in p1["median_s"].items():
         print(f"  {k:<11} {v * 1e3:7.0f} ms")
-    print(f"  loop evaluation {p1['loop_eval_s']:.2f} s -> {p1['evals_per_core_min']:.1f} evals per core-minute")
+    print(f"  loop evaluation {p1['loop_eval_s']:.2f} s wall, {p1['loop_eval_cpu_s']:.2f} s CPU -> "
+          f"{p1['evals_per_core_min']:.1f} evals per core-minute (wall), {p1['evals_per_cpu_min']:.1f} per CPU-minute")
     print("part 2: the loop with worker processes", flush=True)
-    p2 = part2(a.cell, a.jobs, a.per_job)
+    p2 = {} if a.skip_part2 else part2(a.cell, a.jobs, a.per_job)
     for j, r in p2.items():
         print(f"  {j} worker(s): speed-up {r['speedup_vs_linear']:.2f} x linear")
     out = OUT / f"speed_{a.cell}.json"
-    out.write_text(json.dumps({"part1": p1, "part2": p2, "loadavg_start": load0, "cores": os.cpu_count()}, indent=1))
+    out.write_text(json.dumps({"part1": p1, "part2": p2, "loadavg_start": load0, "loadavg_end": os.getloadavg()[0],
+                               "cores": os.cpu_count()}, indent=1))
     print(out)
 
 

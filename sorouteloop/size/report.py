@@ -134,7 +134,8 @@ def write(cell: str, layout_path: Path | None = None, schematic_path: Path | Non
              f"The track alone takes C·V²/2 = {_load_energy_fj(b):.1f} fJ of each transition's energy. "
              f"Search space: `{lay.user_attrs['space']}`.", "",
              f"![Pareto fronts]({png.name})", "",
-             f"**Post-layout study** (`{study.default_path(cell, 'layout')}`): {_runs(lay)}.", ""]
+             f"**Post-layout study** (`{study.default_path(cell, 'layout')}`, score version "
+             f"{lay.user_attrs.get('score_version', 1)}): {_runs(lay)}.", ""]
     base, final = results.baseline(lay), json.loads(lay.user_attrs.get("final", "null"))
     if base:
         lines += [f"Committed point before the run (trial {base.number}): "

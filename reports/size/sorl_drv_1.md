@@ -4,7 +4,7 @@ Scores (typ): toggle rate, energy per transition, area; slow corner (0.4 GHz pat
 
 ![Pareto fronts](sorl_drv_1_pareto.png)
 
-**Post-layout study** (`build/size/sorl_drv_1.db`): 200 evaluations (0 failed: none; 43 break the slow corner), 4 run(s), 2.4 min wall, 21.2 evaluations per core-minute.
+**Post-layout study** (`build/size/sorl_drv_1.db`, score version 1): 200 evaluations (0 failed: none; 43 break the slow corner), 4 run(s), 2.4 min wall, 21.2 evaluations per core-minute.
 
 Committed point before the run (trial 0): toggle_ghz 0.68, energy_fj 85.3, area_um2 10.89; slow margin +0.006 V.
 
