@@ -150,7 +150,7 @@ def test_failed_characterization_leaves_liberty_untouched(tmp_path, monkeypatch)
     broken = describe.Arc("A", "X", "positive_unate", ({"A": 0}, {"A": 0}, {"A": 0}))
     monkeypatch.setitem(describe.DESCRIPTIONS, "sorl_drv_1",
                         describe.Description(d.inputs, d.outputs, (broken,), d.footprint))
-    monkeypatch.setattr(run.cells, "CELLS", {"sorl_drv_1": cells.CELLS["sorl_drv_1"]})
+    monkeypatch.setattr(run.cells, "CELLS", {n: cells.CELLS[n] for n in ("sorl_tap_1", "sorl_drv_1")})
     with pytest.raises(CharError, match=r"sorl_drv_1 .*A->X"):
         run.generate(tmp_path, jobs=1, corners=("typ",), work=tmp_path / "char", log=lambda *_: None)
     assert good["typ"].read_text() == "good\n"

@@ -24,7 +24,7 @@ from sorouteloop.views.liberty.describe import Description
 from sorouteloop.views.liberty.kitlib import Conventions
 from sorouteloop.views.liberty.sim import CharError, Instance
 
-COARSE, FINE = 16, 8
+COARSE, FINE = 10, 5
 PUSHOUT = 1.10      # setup: allowed growth of the data -> output delay
 GLITCH = 0.10       # hold: allowed output excursion (fraction of VDD)
 PRE_NS = 2.0        # settling of the old value before the sweep slot

@@ -33,6 +33,8 @@ class Arc:
     steps: tuple[dict, ...]
     timing_type: str = "combinational"   # or rising_edge (latch enable -> output)
     power: bool = True               # carries internal_power (one arc per event: no double count)
+    long: tuple[int, ...] | None = None  # steps whose edge switches the output (default: all edges
+                                         # of the related pin); only these get a long time slot
 
     @property
     def label(self) -> str:
@@ -131,8 +133,8 @@ DESCRIPTIONS: dict[str, Description] = {
         ("D", "WE"), {"Q": "IQ", "QN": "IQN"},
         (comb("D", "Q", "positive_unate", WE=1),
          Arc("D", "QN", "negative_unate", ({"WE": 1, "D": 0}, {"D": 1}, {"D": 0}), power=False),
-         Arc("WE", "Q", "non_unate", _CFG_WRITES, "rising_edge"),
-         Arc("WE", "QN", "non_unate", _CFG_WRITES, "rising_edge", power=False)),
+         Arc("WE", "Q", "non_unate", _CFG_WRITES, "rising_edge", long=(3, 6)),
+         Arc("WE", "QN", "non_unate", _CFG_WRITES, "rising_edge", power=False, long=(3, 6))),
         "sorl_cfgbit", storage=_CFG, constraints=True,
         notes="latch, transparent while WE is high"),
     "sorl_mux2_1": Description(

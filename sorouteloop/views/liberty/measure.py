@@ -58,7 +58,7 @@ def _edges(w: sim.Waves, k: int, inst: Instance, out_vec: str, conv: Conventions
     found: dict[str, Edge] = {}
     shifts = {s: d for p, s, d in inst.shift if p == inst.swept}
     for s in range(1, len(inst.steps)):
-        if levels[s][inst.swept] == levels[s - 1][inst.swept]:
+        if levels[s][inst.swept] == levels[s - 1][inst.swept] or (inst.long and s not in inst.long):
             continue
         t0, t1 = w.slot_start[s] + shifts.get(s, 0.0), w.slot_end[s]
         before, after = (sim.level(w, out_vec, t, what) for t in (w.slot_start[s], t1))
@@ -90,7 +90,7 @@ def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str
     """Measured edges at (slew, load) points that share one slew (one transient); an output that
     has not settled by the end of its slot gets one retry with twice the settling time."""
     c = ngspice.corner(corner)
-    insts = [Instance(arc.steps, arc.related, s, ((arc.pin, ld),)) for s, ld in points]
+    insts = [Instance(arc.steps, arc.related, s, ((arc.pin, ld),), long=arc.long) for s, ld in points]
     what = f"{top.removesuffix('_tapped')} arc {arc.label} at {corner}"
     inputs, outputs = list(desc.inputs), list(desc.outputs)
     settle = sim.SETTLE_NS

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -115,9 +116,34 @@ def _find_pulse(data) -> dict[str, float] | None:
     return None
 
 
+def _timed(fn: Callable[[], object]) -> tuple[object, float]:
+    t0 = time.time()
+    return fn(), time.time() - t0
+
+
+def _run_jobs(todo: list[Job], jobs: int, results: dict, timings: list | None, log, t0: float) -> None:
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {ex.submit(_timed, j.fn): j for j in todo}
+        for k, f in enumerate(as_completed(futs), 1):
+            j = futs[f]
+            try:
+                value, seconds = f.result()
+            except CharError as exc:
+                for other in futs:
+                    other.cancel()
+                raise CharError(f"{j.cell} {j.what} at {j.corner}: {exc}") from exc
+            results.setdefault((j.cell, j.corner), {})[j.what] = value
+            if timings is not None:
+                timings.append((j.cell, j.corner, j.what, seconds))
+            if k % 10 == 0 or k == len(todo):
+                log(f"[{k}/{len(todo)}] {j.cell} {j.corner} {j.what} ({time.time() - t0:.0f} s)")
+
+
 def characterize(names: list[str] | None = None, corners: tuple[str, ...] = CORNERS, jobs: int = 2,
-                 work: Path = WORK, log=print) -> dict[str, dict[str, measure.Cell | None]]:
-    """{corner: {cell: measured (None for tap/fill)}} for the registry's cells."""
+                 work: Path = WORK, log=print, timings: list | None = None
+                 ) -> dict[str, dict[str, measure.Cell | None]]:
+    """{corner: {cell: measured (None for tap/fill)}} for the registry's cells; each job's
+    (cell, corner, what, seconds) is appended to ``timings`` when given."""
     names = names or list(cells.CELLS)
     logic = [n for n in names if cells.spec(n).kind == "logic"]
     for n in logic:
@@ -131,18 +157,15 @@ def characterize(names: list[str] | None = None, corners: tuple[str, ...] = CORN
     mpw = {n: mpw_recorded(n) for n in logic}
     todo = [j for n in logic for c in corners for j in jobs_for(n, c, *nets[n], work, mpw[n])]
     results: dict[tuple[str, str], dict[str, object]] = {}
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(j.fn): j for j in todo}
-        for k, f in enumerate(as_completed(futs), 1):
-            j = futs[f]
-            try:
-                results.setdefault((j.cell, j.corner), {})[j.what] = f.result()
-            except CharError as exc:
-                for other in futs:
-                    other.cancel()
-                raise CharError(f"{j.cell} {j.what} at {j.corner}: {exc}") from exc
-            if k % 10 == 0 or k == len(todo):
-                log(f"[{k}/{len(todo)}] {j.cell} {j.corner} {j.what} ({time.time() - t0:.0f} s)")
+    omp = os.environ.get("OMP_NUM_THREADS")
+    os.environ["OMP_NUM_THREADS"] = "1"  # one thread per ngspice: the pool keeps the cores busy
+    try:
+        _run_jobs(todo, jobs, results, timings, log, t0)
+    finally:
+        if omp is None:
+            os.environ.pop("OMP_NUM_THREADS", None)
+        else:
+            os.environ["OMP_NUM_THREADS"] = omp
     out: dict[str, dict[str, measure.Cell | None]] = {}
     for c in corners:
         out[c] = {}

@@ -16,10 +16,13 @@ from sorouteloop.extract.magic import subckt_ports
 from sorouteloop.simulate import ngspice
 from sorouteloop.views.liberty.kitlib import Conventions
 
-SHORT_SLOT_NS = 2.0      # a slot in which only other pins change (writes, set-up)
-SETTLE_NS = 4.0          # after the slowest ramp, for the output to settle (doubled on a retry)
+SHORT_SLOT_NS = 1.0      # a slot in which only other pins change (writes, set-up)
+SETTLE_NS = 2.5          # after the slowest ramp, for the output to settle (doubled on a retry)
 SETTLED = 0.05           # a settled node lies within this fraction of VDD of a rail
-STEP_PS = 5.0            # .tran step (also ngspice's largest internal step)
+STEP_PS = 5.0            # .tran step
+TMAX_PS = 10.0           # ngspice's largest internal step
+METHOD = "trap"           # trapezoidal: within 3.5 % of gear at 5 ps on the drivers, half the CPU
+TRTOL = 7.0              # ngspice's truncation-error factor (smaller: finer steps on edges)
 
 
 class CharError(RuntimeError):
@@ -35,6 +38,7 @@ class Instance:
     loads: tuple[tuple[str, float], ...] = ()   # (output pin, pF)
     shift: tuple[tuple[str, int, float], ...] = ()  # (pin, step, ns): move that edge by ns
     ramps: tuple[tuple[str, float], ...] = ()       # (pin, slew) for pins other than the swept one
+    long: tuple[int, ...] | None = None             # steps given a long slot (default: swept edges)
 
 
 @dataclass
@@ -60,20 +64,24 @@ def _levels(steps: tuple[dict, ...], pins: list[str]) -> list[dict[str, int]]:
 
 def slots(instances: list[Instance], inputs: list[str], max_ramp: float,
           settle: float = SETTLE_NS) -> tuple[list[float], list[float]]:
-    """Start and end time of each step's slot: long where a swept pin changes."""
+    """Start and end time of each step's slot: long where a swept pin's edge switches the output
+    (every swept edge, unless an instance names its ``long`` steps)."""
     n = len(instances[0].steps)
     if any(len(i.steps) != n for i in instances):
         raise CharError("instances of one deck need the same number of steps")
-    long = [False] * n
+    long, edge = [False] * n, [False] * n
     for inst in instances:
         if inst.swept:
             lv = [v[inst.swept] for v in _levels(inst.steps, inputs)]
             for k in range(1, n):
-                long[k] |= lv[k] != lv[k - 1]
+                edge[k] |= lv[k] != lv[k - 1]
+        for k in (inst.long if inst.long is not None else range(n)):
+            long[k] |= edge[k] or inst.long is not None
     starts, ends, t = [], [], 0.0
     for k in range(n):
         starts.append(t)
-        t += max_ramp + settle if long[k] else SHORT_SLOT_NS
+        # long: the output switches; a swept edge that switches nothing still needs its ramp
+        t += max_ramp + settle if long[k] else max_ramp + SHORT_SLOT_NS if edge[k] else SHORT_SLOT_NS
         ends.append(t)
     return starts, ends
 
@@ -100,7 +108,8 @@ def deck(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inp
              f".include {Path(netlist).resolve()}"]
     levels = [_levels(i.steps, inputs) for i in instances]
     seq = {p: [tuple(lv[p] for lv in lvs) for lvs in levels] for p in inputs}
-    shared = [p for p in inputs if all(p != i.swept for i in instances) and len(set(seq[p])) == 1]
+    own = {p for i in instances for p in [i.swept, *(q for q, _, _ in i.shift), *(q for q, _ in i.ramps)]}
+    shared = [p for p in inputs if p not in own and len(set(seq[p])) == 1]
     for p in shared:
         lines.append(f"Vin_{p} in_{p} 0 PWL({_pwl(list(seq[p][0]), starts, fast, vdd, {})})")
     saved = []
@@ -129,7 +138,7 @@ def deck(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inp
         for p in outputs:
             lines.append(f"Cl{k}_{p} {node[p]} 0 {load.get(p, conv.loads[0]):.6g}p")
             saved.append(f"v({node[p]})")
-    lines += [f".tran {STEP_PS:g}p {tstop:.6f}n", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".option trtol={TRTOL:g} method={METHOD}", f".tran {STEP_PS:g}p {tstop:.6f}n 0 {TMAX_PS:g}p", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=8", "run", f"wrdata waves.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
