@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 TOOLS      := magic netgen ngspice iverilog vvp klayout
 
-.PHONY: all venv check-tools gds signoff test bench rules png clean size views
+.PHONY: all venv check-tools gds signoff test bench rules png clean size views study
 
 all: signoff
 
@@ -61,6 +61,10 @@ size: venv check-tools
 # regenerate lib/: LEF from the cells' GDS, Liberty at typ/slow/fast on extracted netlists
 views: venv check-tools
 	$(PY) -m sorouteloop views --jobs $(JOBS)
+
+# crosstalk study: repeaters (I)-(V) against sorl_rxta_1 (reports/crosstalk.md + PNGs)
+study: venv check-tools
+	$(PY) -m sorouteloop study --jobs $(JOBS)
 
 rules: venv
 	$(PY) -m sorouteloop.rules.make_table

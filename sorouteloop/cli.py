@@ -1,7 +1,7 @@
 """Command line: ``python -m sorouteloop <command> ...`` (or the ``sorouteloop`` script).
 
-Commands: gds, png, signoff, size. Errors of set-up or input (kit, tool, rule, unknown cell or
-parameter) print one line and exit 2.
+Commands: gds, png, signoff, size, views, study. Errors of set-up or input (kit, tool, rule,
+unknown cell or parameter) print one line and exit 2.
 """
 from __future__ import annotations
 
@@ -39,6 +39,11 @@ def _size(args) -> int:
     return run.main(args.rest)
 
 
+def _study(args) -> int:
+    from sorouteloop.simulate.crosstalk import run
+    return run.main(args.rest)
+
+
 def _views(args) -> int:
     from sorouteloop.views import lef
     from sorouteloop.views.liberty import run
@@ -52,6 +57,7 @@ COMMANDS = {
     "signoff": (_signoff, "kit DRC, LVS and post-layout simulation of the library"),
     "size": (_size, "size a cell against post-layout scores (Optuna study in build/size/)"),
     "views": (_views, "regenerate lib/sorouteloop.lef and the Liberty files at three corners"),
+    "study": (_study, "crosstalk study: repeaters (I)-(V) vs the receiver (reports/crosstalk.md)"),
 }
 
 
@@ -60,13 +66,13 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="sorouteloop")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, (_, help_) in COMMANDS.items():
-        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff", "size", "views"))
-        if name in ("signoff", "size", "views"):
+        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff", "size", "views", "study"))
+        if name in ("signoff", "size", "views", "study"):
             p.add_argument("rest", nargs=argparse.REMAINDER)
         else:
             p.add_argument("cells", nargs="*")
     # commands with their own parser get every argument (also --help) unparsed
-    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in ("signoff", "size", "views")
+    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in ("signoff", "size", "views", "study")
             else ap.parse_args(argv))
     try:
         return COMMANDS[args.cmd][0](args)

@@ -59,10 +59,10 @@ class AtapParams:
 
 @dataclass(frozen=True)
 class RxtaParams:
-    wn0: float = 0.30   # INV0 (V -> X), the small input inverter
-    wp0: float = 0.30
-    wn1: float = 0.74   # INV1 (X -> Y), the output inverter
-    wp1: float = 1.12
+    wn0: float = 0.50   # INV0 (V -> X), the small input inverter
+    wp0: float = 1.00
+    wn1: float = 0.96   # INV1 (X -> Y), the output inverter
+    wp1: float = 1.44
     wna: float = 0.96   # adjust stacks: every device of the pull-down / pull-up stacks
     wpa: float = 1.44
     wnd: float = 0.30   # delay stages: every device of the stacked inverters A_D -> A_DD
@@ -182,13 +182,24 @@ class RxtaPlan:
 def draw_rxta(name: str, p: RxtaParams = RxtaParams()) -> CellDraw:
     """The receiver; the island centre is the first grid position from which every pin reaches a
     routing track (pins are widened along the band, never onto a neighbour)."""
+    return _place_rxta(name, p)[0]
+
+
+def adjust_supply_x(p: RxtaParams = RxtaParams(), name: str = "sorl_rxta_1") -> float:
+    """x of the adjust island's supply column (the adjust stacks' only rail contacts), for checks
+    that damage the drawn cell on purpose."""
+    return _place_rxta(name, p)[1]
+
+
+def _place_rxta(name: str, p: RxtaParams) -> tuple[CellDraw, float]:
     p.check()
     pl = RxtaPlan()
     left = pl.half_extent()
     why = ""
     for k in range(round(TRACK / R["grid"])):
+        c = snap(left + k * R["grid"])
         try:
-            return _draw_rxta(name, p, pl, snap(left + k * R["grid"]))
+            return _draw_rxta(name, p, pl, c), c
         except RuleError as exc:
             why = str(exc)
     raise RuleError(f"{name}: no island position puts every pin on a track ({why})")
@@ -207,6 +218,7 @@ def _draw_rxta(name: str, p: RxtaParams, pl: RxtaPlan, c: float) -> CellDraw:
     nets_p = ["X", "pa1", "pa2", "VDD", "pb2", "pb1", "X"]
     adj = mos.island(cd, 0, xl, nets_n, nets_p, ["A_DD", "A_I", "Y", "Y", "B_I", "B_DD"], p.wna, p.wpa)
     g = adj.gx
+    _min_area_strips(cd, adj, [1, 2, 4, 5])
     # gate lines A_DD / B_DD run on into the upper band (no upper Activ over them)
     y_from = half_y(0, PLAN.p_top)
     for x in (g[0], g[5]):
@@ -257,8 +269,8 @@ def _draw_rxta(name: str, p: RxtaParams, pl: RxtaPlan, c: float) -> CellDraw:
     # Metal2: Y from the upper strip down to the lower Y pad
     mos.m2_strap(cd, xy)
     # Metal2: X joins both island ends (lower nmos row), INV0's output X' and INV1's gate pad
-    y_low = half_y(0, PLAN.n_bot + p.wna / 2)
-    y_top = half_y(1, PLAN.rail_half + gap + R["V1.a"] / 2 + R["V1.c1"])   # clear of the VSS rail
+    y_low = half_y(0, _strip_via_y(p.wna))
+    y_top = half_y(1, _strip_via_y(p.wn0))
     for x in (adj.col(0), adj.col(-1)):
         _strip_via(cd, x, y_low)
     _m2(cd, adj.col(0), y_low, adj.col(-1), y_low)
@@ -274,6 +286,26 @@ def _draw_rxta(name: str, p: RxtaParams, pl: RxtaPlan, c: float) -> CellDraw:
         raise RuleError(f"{name}: centre {c:g} widens the cell")
     frame(cd)
     return cd
+
+
+def _min_area_strips(cd: CellDraw, isl: mos.Island, cols: list[int]) -> None:
+    """Internal contacted nodes have a strip of their own: make it tall enough for M1.d (towards
+    the band, where the template keeps room for it)."""
+    a = R["Cnt.a"] / 2
+    h = snap(-(-R["M1.d"] / R["Cnt.a"] // R["grid"]) * R["grid"])
+    for i in cols:
+        x = isl.col(i)
+        y0 = PLAN.n_bot + R["Cnt.c"]
+        cd.hrect("Metal1", isl.half, x - a, y0, x + a, y0 + h)
+        y1 = PLAN.p_top - R["Cnt.c"]
+        cd.hrect("Metal1", isl.half, x - a, y1 - h, x + a, y1)
+
+
+def _strip_via_y(wn: float) -> float:
+    """Half-row y of a Via1 on an nmos strip of finger width wn: the strip's centre, but clear
+    of the VSS rail (M1.b from the via's Metal1 endcap)."""
+    rail_clear = PLAN.rail_half + R["M1.b"] + R["V1.a"] / 2 + R["V1.c1"]
+    return snap(max(rail_clear, PLAN.n_bot + wn / 2))
 
 
 def _strip_pin_between(cd: CellDraw, net: str, isl: mos.Island, col: int, lo: float, hi: float) -> Box:

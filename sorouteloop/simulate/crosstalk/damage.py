@@ -1,0 +1,48 @@
+"""Damaged copies of the receiver, made from a freshly drawn cell (never from committed GDS):
+the checks must catch them (tests/test_receiver.py).
+
+    swapped_inputs(cd, "A_D", "A_I")   # the two aggressor copies swapped at the cell's inputs
+    without_supply_contact(cd, p)      # the adjust pmos stacks' only contact (their VDD column) gone
+"""
+from __future__ import annotations
+
+import gdstk
+
+from sorouteloop.layout.cells import rx
+from sorouteloop.layout.geom import CellDraw, half_y
+from sorouteloop.layout.template import PLAN
+from sorouteloop.rules import LAYER, R
+
+
+def swapped_inputs(cd: CellDraw, a: str, b: str) -> CellDraw:
+    """Swap two pin names (labels and pin records): as if the wires to them were crossed."""
+    names = {a: b, b: a}
+    for lab in cd.cell.labels:
+        if lab.text in names:
+            lab.text = names[lab.text]
+    cd.pins[a], cd.pins[b] = cd.pins[b], cd.pins[a]
+    return cd
+
+
+def without_supply_contact(cd: CellDraw, p: rx.RxtaParams) -> CellDraw:
+    """Remove the contacts of the adjust island's supply column in its pmos row: the pull-up
+    stacks keep their diffusion and Metal1 strip but lose their only connection to VDD."""
+    x = rx.adjust_supply_x(p, cd.name)
+    ylo, yhi = sorted((half_y(0, PLAN.p_top - p.wpa), half_y(0, PLAN.p_top)))
+    key = LAYER["Cont"]
+    gone = []
+    for poly in cd.cell.polygons:
+        if (poly.layer, poly.datatype) != key:
+            continue
+        (x0, y0), (x1, y1) = poly.bounding_box()
+        if abs((x0 + x1) / 2 - x) < R["Cnt.a"] / 2 and ylo <= (y0 + y1) / 2 <= yhi:
+            gone.append(poly)
+    if not gone:
+        raise RuntimeError(f"{cd.name}: no supply contacts found at x={x}")
+    cd.cell.remove(*gone)
+    return cd
+
+
+def count_layer(cell: gdstk.Cell, layer: str) -> int:
+    key = LAYER[layer]
+    return sum(1 for p in cell.polygons if (p.layer, p.datatype) == key)

@@ -1,0 +1,235 @@
+"""The study's short Markdown report and its PNG plots (small: dpi kept low)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from sorouteloop.simulate.crosstalk import config as C
+
+DPI = 80
+STYLE = {"I": "o-", "II": "s-", "III": "^-", "IV": "v-", "V": "d-"}
+
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_sweep(st, what: str, path: Path) -> Path:
+    """Delay or power against glitch reduction, one panel per corner (the paper's Fig. 20/21)."""
+    plt = _plt()
+    fig, axes = plt.subplots(1, len(st.corners), figsize=(4.2 * len(st.corners), 3.3), squeeze=False)
+    for ax, corner in zip(axes[0], st.corners):
+        for case in C.CASES:
+            res = st.cases.get((case, corner))
+            if not res or not res.points:
+                continue
+            x = [100 * p.target for p in res.points]
+            y = [p.delay_ps if what == "delay" else p.energy_fj / C.STOP_NS for p in res.points]
+            ax.plot(x, y, STYLE[case], ms=4, label=f"({case})")
+        rx = st.receiver.get(corner)
+        if rx:
+            pts = [(rx.size_opt, rx.at_opt)]
+            small = rx.smallest_protected()
+            if small:
+                pts.append(small)
+            for k, (s, m) in enumerate(pts):
+                y = m.delay_ps if what == "delay" else m.power_uw
+                ax.plot([100 * min(m.reduction, 0.999)], [y], "k*" if k == 0 else "kX", ms=9,
+                        label="RX" if k == 0 else f"RX, driver {s:g}")
+        ax.set_xlabel("glitch reduction (%)")
+        ax.set_ylabel("delay (ps)" if what == "delay" else "power (uW, pattern mean)")
+        ax.set_title(corner)
+        ax.grid(alpha=0.3)
+    axes[0][0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    return path
+
+
+def plot_map(st, path: Path) -> Path:
+    plt = _plt()
+    corners = [c for c in st.corners if c in st.maps]
+    fig, axes = plt.subplots(1, len(corners), figsize=(4.2 * len(corners), 3.4), squeeze=False)
+    for ax, corner in zip(axes[0], corners):
+        gm = st.maps[corner]
+        worst = np.maximum(gm.out_rise, gm.out_fall)
+        im = ax.imshow(100 * worst, origin="lower", cmap="RdYlGn_r", vmin=0, vmax=100, aspect="auto")
+        ax.set_xticks(range(len(gm.widths_ns)), [f"{w:g}" for w in gm.widths_ns], fontsize=7)
+        ax.set_yticks(range(len(gm.amplitudes)), [f"{100 * a:.0f}" for a in gm.amplitudes], fontsize=7)
+        rej = gm.rejected()
+        for i in range(rej.shape[0]):
+            for j in range(rej.shape[1]):
+                ax.text(j, i, "ok" if rej[i, j] else "", ha="center", va="center", fontsize=6)
+        ax.set_xlabel("glitch width at V (ns, at half amplitude)")
+        ax.set_ylabel("glitch amplitude at V (% VDD)")
+        ax.set_title(f"output glitch (% VDD), {corner}")
+        fig.colorbar(im, ax=ax, fraction=0.046)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    return path
+
+
+def _f(v, fmt="{:.1f}"):
+    return "—" if v is None or (isinstance(v, float) and not np.isfinite(v)) else fmt.format(v)
+
+
+def _track_section(st) -> list[str]:
+    rows = ["| layer | width | spacing | length | below | R victim | C victim to ground | C victim to each aggressor | per um (R / C / both couplings) |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for layer, rc in st.tracks.items():
+        t = rc.track
+        pu = rc.per_um()
+        rows.append(f"| {layer} | {t.width:g} um | {t.spacing:g} um | {t.length:g} um | "
+                    f"{t.under or 'substrate only'} | {rc.r_ohm[1]:.0f} ohm | {rc.cg_ff[1]:.2f} fF | "
+                    f"{rc.coupling(0, 1):.1f} fF | {pu['r_ohm_per_um']:.3f} ohm / {pu['cg_ff_per_um']:.4f} fF / "
+                    f"{pu['cc_ff_per_um']:.3f} fF |")
+    out = ["## The coupled track", "",
+           "Three parallel wires drawn with gdstk (`sorouteloop/layout/track.py`), the victim in the middle "
+           "at minimum width (Mn.a) and spacing (Mn.b), nothing drawn below (the substrate only: the "
+           "most coupled case). R and C come from Magic's extraction of that geometry (its `.ext` "
+           "values; see the note on ext2spice below); the benches split them into "
+           f"{C.SECTIONS_PER_SEGMENT} pi sections per repeater segment.", "", *rows, ""]
+    rc = st.tracks[C.STUDY_LAYER]
+    if st.kpex:
+        cc_k = st.kpex["cc_ff"].get((0, 1), float("nan"))
+        cg_k = st.kpex["cg_ff"][1]
+        out += [f"Cross-check of the {C.STUDY_LAYER} track with klayout-pex (2.5D, CC mode): coupling "
+                f"{cc_k:.1f} fF per neighbour against Magic's {rc.coupling(0, 1):.1f} fF, ratio Magic / kpex "
+                f"= **{rc.coupling(0, 1) / cc_k:.2f}**; victim to ground {cg_k:.2f} fF against "
+                f"{rc.cg_ff[1]:.2f} fF (ratio {rc.cg_ff[1] / cg_k:.2f}). Magic's sidewall coupling is about "
+                f"twice the field solver's (the known upstream report for this kit). The study keeps "
+                f"Magic's values as required, so its glitches are pessimistic.", ""]
+    else:
+        out += [f"klayout-pex cross-check not run: {st.kpex_note}", ""]
+    return out
+
+
+def _bench_section() -> list[str]:
+    u = C.UNIT_WN
+    return ["## Benches", "",
+            f"- Inverters are schematic-level `sg13_lv_nmos/pmos` (L {C.GATE_L:g} um), size 1 = nmos {u:g} um, "
+            f"pmos {u * C.PN_RATIO:g} um. Victim: ideal edge -> size-{C.SOURCE_SIZE:g} source inverter -> "
+            f"driver -> track (repeaters at equal cuts) -> receiver -> {C.LOAD_FF:g} fF. Driver, repeaters "
+            "and receiver have one size (as in the paper).",
+            f"- Aggressors (both wires, switching together): size-{C.AGGRESSOR_PRE:g} pre-driver and a "
+            f"size-{C.AGGRESSOR_SIZE:g} driver, a size-{C.FAR_END_LOAD_SIZE:g} inverter at the far end (the "
+            "severe case: strong, fast aggressors).",
+            "- One pattern per bench copy: two victim edges with quiet aggressors (delay = mean of rise "
+            "and fall, driver input to receiver output), then four aggressor edges with the victim quiet "
+            "high and low (glitch = worst output deviation). **Glitch reduction = 1 - output glitch / "
+            "VDD** (a full-swing output glitch is 0 %; 95 % leaves 5 % of VDD, about Vt/6). Energy = "
+            f"supply energy of the whole {C.STOP_NS:g} ns pattern, victim path and aggressors; power = "
+            "energy / pattern length. Area = effective transistor area, sum of W x L of the victim path.",
+            "- Cases (I)-(V): 0-4 repeaters; the delay-optimal size (least delay, quiet aggressors) is "
+            "then scaled up uniformly until the glitch reduction reaches 95 % (interpolated on a refined "
+            "grid). Each corner is sized on its own.",
+            "- RX: case (I)'s delay-optimal driver, the track, `sorl_rxta_1` at the far end and a "
+            "`sorl_atap_1` on each aggressor's far end (both cells extracted with R and C between taps). "
+            "The receiver is not scaled; the row \"RX, smallest driver\" is the smallest driver on the "
+            "size grid from which on the receiver still keeps 95 %.", ""]
+
+
+def _tap_section(st) -> list[str]:
+    rc = st.tracks[C.STUDY_LAYER]
+    wire = rc.cg_ff[0] + rc.coupling(0, 1)
+    loads = ", ".join(f"{v:.2f} fF ({k})" for k, v in st.tap_cin_ff.items())
+    return ["## Load of the aggressor tap", "",
+            f"`sorl_atap_1` input A (extracted, charge over a full edge / VDD): {loads}, against "
+            f"{wire:.0f} fF of the aggressor wire itself (ground + coupling to the victim), i.e. "
+            f"{100 * max(st.tap_cin_ff.values()) / wire:.1f} % more load on the aggressor.", ""]
+
+
+def _results_section(st) -> list[str]:
+    out = ["## Results at 95 % glitch reduction", ""]
+    for corner in st.corners:
+        out += [f"### {corner}", "",
+                "| case | repeaters (segment) | s_opt | reduction at s_opt | scale | size | delay (ps) | energy (fJ) | power (uW) | area (um2) |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        for case, n in C.CASES.items():
+            r = st.cases.get((case, corner))
+            if not r:
+                continue
+            p = r.at()
+            seg = C.LENGTH_UM / (n + 1)
+            head = f"| ({case}) | {n} ({seg:.0f} um) | {r.size_opt:.1f} | {100 * r.baseline.reduction:.1f} % |"
+            if p:
+                out.append(head + f" {p.scale:.2f}{' (met)' if p.at_baseline else ''} | {p.size:.1f} | "
+                           f"{p.delay_ps:.0f} | {p.energy_fj:.0f} | {p.energy_fj / C.STOP_NS:.1f} | {p.area_um2:.2f} |")
+            else:
+                out.append(head + " not reached | | | | | |")
+        rx = st.receiver.get(corner)
+        if rx:
+            rows = [("RX", rx.size_opt, rx.at_opt)]
+            small = rx.smallest_protected()
+            if small:
+                rows.append(("RX, smallest driver", *small))
+            for label, s, m in rows:
+                out.append(f"| {label} | 0 (500 um) | {s:.1f} | {100 * m.reduction:.1f} % | — | {s:.1f} | "
+                           f"{m.delay_ps:.0f} | {m.energy_fj:.0f} | {m.power_uw:.1f} | {m.area_um2:.2f} |")
+        out.append("")
+    out += ["Energies include the aggressors (the same in every row): the victim path's share is "
+            "the difference between rows.", ""]
+    return out
+
+
+def _window_section(st, map_png: str | None) -> list[str]:
+    out = ["## The receiver's limits", ""]
+    if map_png:
+        out += [f"![glitch map]({map_png})", "",
+                "A glitch of the given amplitude and width is forced on V while both taps see an "
+                "aggressor edge in the same direction at its start (extracted receiver and taps); 'ok' = "
+                "output glitch below 5 % of VDD, both directions.", ""]
+        for corner, gm in st.maps.items():
+            wid = ", ".join(f"{100 * a:.0f} %: {_f(w, '{:g} ns')}" for a, w in gm.widest())
+            tal = ", ".join(f"{w:g} ns: {_f(a if a is None else 100 * a, '{:.0f} %')}" for w, a in gm.tallest())
+            out += [f"- {corner}, widest rejected glitch per amplitude: {wid}",
+                    f"- {corner}, tallest rejected glitch per width: {tal}"]
+        out.append("")
+    out += ["| corner | window provided (A_I -> A_DD) | window needed (driver size: Dt) |", "|---|---|---|"]
+    for corner, w in st.windows.items():
+        need = ", ".join(f"{s:g}: {_f(d, '{:.0f} ps')}" for s, d in w.needed_ps.items())
+        out.append(f"| {corner} | {w.provided_ps:.0f} ps | {need} |")
+    out += ["", "Needed: the smallest Dt on the grid for which a variant with ideal A_DD/B_DD edges Dt "
+            "after the taps' A_I/B_I reaches 95 % on the receiver bench, for the smallest drivers the "
+            "receiver protects (the hardest glitches; '—': no Dt on the grid suffices, the schematic-level "
+            "variant lacks the extracted cell's node capacitance). Provided: measured in the "
+            "schematic-level cell (extracted nets carry no names).", ""]
+    return out
+
+
+def write(st, out: Path) -> Path:
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    delay_png = plot_sweep(st, "delay", out / "crosstalk_delay.png")
+    power_png = plot_sweep(st, "power", out / "crosstalk_power.png")
+    map_png = plot_map(st, out / "crosstalk_map.png") if st.maps else None
+    md = ["# Crosstalk study: repeaters (I)-(V) against the threshold-adjust receiver", "",
+          f"Written by `make study` (`python -m sorouteloop study`) in {st.seconds:.0f} s; corners "
+          f"{', '.join(st.corners)}. After Skoufis et al., ISQED 2007 (refs/001); their figures are "
+          "context, not pass marks.", "",
+          "Receiver (`sorl_rxta_1`): Y = V. A small inverter V -> X, an output inverter X -> Y; on X "
+          "a pull-up stack [Y][A_I][A_DD] and a pull-down stack of the same gates per aggressor. A_DD "
+          "is A_D (from `sorl_atap_1`: two minimum inverters) delayed by two stacked-inverter stages "
+          "inside the receiver, so the stacks conduct only in the window Dt after an aggressor edge, "
+          "and only against the direction that would flip Y.", ""]
+    md += _track_section(st) + _bench_section() + _tap_section(st) + _results_section(st)
+    md += ["## Delay and power from 75 % to 95 % glitch reduction", "",
+           f"![delay]({delay_png.name})", "", f"![power]({power_png.name})", "",
+           "A case whose delay-optimal sizing already reaches a target keeps scale 1 there.", ""]
+    md += _window_section(st, map_png.name if map_png else None)
+    md += ["## Notes", "",
+           "- Magic 8.3.629's ext2spice adds every coupling capacitance once more to the node's "
+           "substrate capacitance (victim: 3.5 fF in the .ext, 231 fF in the netlist); the track is "
+           "therefore read from the .ext file. The cells' own extractions (short wires) go through "
+           "ext2spice as in the sign-off.",
+           "- Repeaters are schematic-level inverters sized continuously; the receiver and taps are "
+           "the drawn, extracted cells.", ""]
+    path = out / "crosstalk.md"
+    path.write_text("\n".join(md))
+    return path
