@@ -17,16 +17,40 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from sorouteloop.views.liberty import run
+from sorouteloop import kit
+from sorouteloop.views.liberty import describe, measure, read, run
+from sorouteloop.views.liberty.kitlib import conventions
 
 OUT = Path("build/views/bench")
+
+
+def kit_check(corner: str = "typ") -> str:
+    """Our characteriser on the kit's sg13g2_buf_1 (kit SPICE netlist, read where it lies) against
+    the kit Liberty's tables: the method's own error, without our layout in the way."""
+    name = "sg13g2_buf_1"
+    d = describe.Description(("A",), {"X": "A"}, (describe.comb("A", "X", "positive_unate"),), "buf")
+    conv = conventions(corner)
+    rows = []
+    for r, slew in enumerate(conv.slews):
+        rows += measure.arc_row(kit.stdcell("spice"), name, d, d.arcs[0], corner, conv, OUT / "kit" / f"r{r}", slew)
+    ours = measure.tables_from(rows, (len(conv.slews), len(conv.loads)))
+    theirs = read.timing_tables(kit.stdcell_lib(corner))[(name, "X", "A")]
+    lines = [f"| {name} at {corner} vs kit Liberty | mean abs diff % | max abs diff % |", "|---|---:|---:|"]
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        diff = abs(ours[key] / theirs[key][2] - 1) * 100
+        lines.append(f"| {key} | {diff.mean():.1f} | {diff.max():.1f} |")
+    return "\n".join(lines) + "\n"
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--md", type=Path, help="also write the table as Markdown here")
+    ap.add_argument("--kit-check", action="store_true", help="only compare with the kit's buf_1")
     a = ap.parse_args(argv)
+    if a.kit_check:
+        print(kit_check())
+        return 0
     timings: list = []
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()

@@ -135,8 +135,8 @@ DESCRIPTIONS: dict[str, Description] = {
          Arc("D", "QN", "negative_unate", ({"WE": 1, "D": 0}, {"D": 1}, {"D": 0}), power=False),
          Arc("WE", "Q", "non_unate", _CFG_WRITES, "rising_edge", long=(3, 6)),
          Arc("WE", "QN", "non_unate", _CFG_WRITES, "rising_edge", power=False, long=(3, 6))),
-        "sorl_cfgbit", storage=_CFG, constraints=True,
-        notes="latch, transparent while WE is high"),
+        "sorl_cfgbit", drive=0.1, storage=_CFG, constraints=True,
+        notes="latch, transparent while WE is high; drives mux selects only (max 0.03 pF)"),
     "sorl_mux2_1": Description(
         ("A0", "A1", "D0", "WE"), {"X": "(A0&!IQ)|(A1&IQ)"},
         (comb("A0", "X", "positive_unate", prelude=_MUX2.write((0,))),

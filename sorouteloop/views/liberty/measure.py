@@ -5,7 +5,8 @@
     pin_caps     one run: every input pin toggled in its own instance; C = charge / VDD
     leakage      one run: every state in its own instance, supply current at the end
 Energies: the mean of the charges through the supply and the ground source times VDD, less half
-the load's C V dV (the part a timer adds as switching power), with the pre-edge current removed.
+the load's C V dV (the part a timer adds as switching power); the output must be within 1 % of its
+rail where the window starts and ends (else the slot is lengthened), leakage (< 1e-6 pJ) stays in.
 """
 from __future__ import annotations
 
@@ -21,6 +22,7 @@ from sorouteloop.views.liberty.kitlib import Conventions
 from sorouteloop.views.liberty.sim import CharError, Instance
 
 A_NS_TO_PC = 1e3   # integral of amperes over ns, in pC
+ENERGY_SETTLED = 0.01  # the output lies this close to its rail where an energy window starts and ends
 
 
 @dataclass
@@ -74,9 +76,12 @@ def _edges(w: sim.Waves, k: int, inst: Instance, out_vec: str, conv: Conventions
         tb = sim.crossing(w.time, w.v[out_vec], (hi if rising else lo) * vdd, t0, t1, rising)
         if None in (t_out, ta, tb):
             raise CharError(f"{what}: output {key} not measurable")
-        base = {v: sim.value_at(w, v, t0) for v in (f"i(vdd{k})", f"i(vss{k})")}
-        q_vdd = -(sim.integral(w, f"i(vdd{k})", t0, t1) - base[f"i(vdd{k})"] * (t1 - t0))
-        q_vss = sim.integral(w, f"i(vss{k})", t0, t1) - base[f"i(vss{k})"] * (t1 - t0)
+        for t, lv in ((w.slot_start[s], before), (t1, after)):
+            if abs(sim.value_at(w, out_vec, t) - lv * vdd) > ENERGY_SETTLED * vdd:
+                raise sim.Unsettled(f"{what}: output not within {ENERGY_SETTLED:.0%} of its rail at {t:.2f} ns "
+                                    "(energy window)")
+        q_vdd = -sim.integral(w, f"i(vdd{k})", t0, t1)
+        q_vss = sim.integral(w, f"i(vss{k})", t0, t1)
         swing = abs(sim.value_at(w, out_vec, t1) - sim.value_at(w, out_vec, t0))
         energy = vdd * (q_vdd + q_vss) / 2 * A_NS_TO_PC - 0.5 * load * vdd * swing
         found[key] = Edge(t_out - t_in, tb - ta, energy)
@@ -94,13 +99,13 @@ def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str
     what = f"{top.removesuffix('_tapped')} arc {arc.label} at {corner}"
     inputs, outputs = list(desc.inputs), list(desc.outputs)
     settle = sim.SETTLE_NS
-    for attempt in (0, 1):
+    for attempt in (0, 1, 2):
         w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, settle)
         try:
             return [_edges(w, k, inst, f"v({arc.pin}_{k})", conv, ld, f"{what} (slew {s} ns, load {ld} pF)",
                            inputs) for k, (inst, (s, ld)) in enumerate(zip(insts, points))]
         except sim.Unsettled:
-            if attempt:
+            if attempt == 2:
                 raise
             settle *= 2
     raise AssertionError("unreachable")

@@ -36,8 +36,11 @@ def timing_tables(path: Path) -> dict[tuple[str, str, str], dict[str, tuple]]:
                 i += 1
                 block.append(lines[i])
             text = "\n".join(block)
-            idx1 = _floats(re.search(r'index_1 \("([^"]*)"\)', text).group(1))
-            idx2 = _floats(re.search(r'index_2 \("([^"]*)"\)', text).group(1))
+            m1, m2 = (re.search(rf'index_{k} \("([^"]*)"\)', text) for k in (1, 2))
+            if not (m1 and m2):  # scalar and one-dimensional tables are not read
+                i += 1
+                continue
+            idx1, idx2 = _floats(m1.group(1)), _floats(m2.group(1))
             vals = np.array([_floats(v) for v in _NUMS.findall(text.split("values", 1)[1])])
             out.setdefault((cell, pin, related), {})[name] = (idx1, idx2, vals)
         i += 1
