@@ -6,6 +6,7 @@ schematic alone would have cost.
 from __future__ import annotations
 
 import json
+import os
 from pathlib import Path
 
 import matplotlib
@@ -94,10 +95,14 @@ def _runs(st: optuna.Study) -> str:
     cores = sum(r["seconds"] * r["jobs"] for r in runs) / 60
     c = study.counts(st)
     fails = results.failures(st)
-    s = (f"{c['done']} evaluations ({c['failed']} failed: {fails or 'none'}; {c['infeasible']} break the slow "
-         f"corner), {len(runs)} run(s), {secs / 60:.1f} min wall")
+    stopped = fails.pop("interrupted", 0)
+    s = (f"{c['done']} evaluations ({c['failed']} failed{': ' + str(fails) if fails else ''}; "
+         f"{c['infeasible']} break the slow corner; {stopped} interrupted by a stop and run again), "
+         f"{len(runs)} run(s), {secs / 60:.1f} min wall")
     if cores > 0:
-        s += f", {ev / cores:.1f} evaluations per core-minute"
+        loads = [r["load"] for r in runs if "load" in r]
+        s += (f", {ev / cores:.1f} evaluations per worker-minute"
+              + (f" (machine load average {max(loads):.0f} on {os.cpu_count()} cores)" if loads else ""))
     return s
 
 

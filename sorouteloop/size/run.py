@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import json
+import os
 import sys
 import time
 from dataclasses import asdict
@@ -62,7 +63,7 @@ def open_study(a: argparse.Namespace, ranges: dict, path: Path):
 
 def record_run(st, jobs: int, seconds: float, evals: int) -> None:
     runs = json.loads(st.user_attrs.get("runs", "[]"))
-    runs.append({"jobs": jobs, "seconds": round(seconds, 1), "evals": evals})
+    runs.append({"jobs": jobs, "seconds": round(seconds, 1), "evals": evals, "load": round(os.getloadavg()[0], 1)})
     st.set_user_attr("runs", json.dumps(runs))
 
 
