@@ -102,8 +102,16 @@ def test_function_matches_verilog_model(name, tmp_path):
 
 # --- Liberty: regenerate once per session --------------------------------------------------------
 
+def _committed_or_skip():
+    """Until the first `make views` has committed the Liberty files there is nothing to compare;
+    once any of them exists, all are required."""
+    if not any(run.lib_path(c).exists() for c in CORNERS):
+        pytest.skip("no lib/sorouteloop_*.lib committed yet: run `make views` and commit lib/")
+
+
 @pytest.fixture(scope="session")
 def fresh_libs(tmp_path_factory, jobs):
+    _committed_or_skip()
     out = tmp_path_factory.mktemp("lib")
     run.generate(out, jobs=jobs, work=tmp_path_factory.mktemp("char"))
     return out
@@ -118,6 +126,7 @@ def test_liberty_is_current(fresh_libs, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_every_cell_with_the_kit(corner, tmp_path):
+    _committed_or_skip()
     res = sta.check(run.lib_path(corner), corner, tmp_path)
     assert res.ok, f"missing {res.missing}\n{res.report[-3000:]}"
 
@@ -125,6 +134,7 @@ def test_opensta_times_every_cell_with_the_kit(corner, tmp_path):
 @pytest.mark.parametrize("name", LOGIC)
 def test_interior_point_resimulates_within_10_percent(name, tmp_path):
     """One arc per cell, at a (slew, load) point inside a grid cell, on the extracted netlist."""
+    _committed_or_skip()
     corner = "typ"
     d = describe.describe(name)
     arc = d.arcs[0]

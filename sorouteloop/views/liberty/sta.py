@@ -2,11 +2,13 @@
 
 A generated Verilog netlist chains kit buffer -> every logic cell of ours (in by its first arc's
 related pin, out by that arc's output) -> kit buffer; other inputs are top-level inputs, other
-outputs top-level outputs. ``sta -no_init -exit`` reports the unconstrained path from the chain's
-input to its output; the report must list every instance.
+outputs top-level outputs. A latch's enable is a clock port (a latch ends and starts paths: data to
+D is checked against the enable, Q starts at the enable). ``sta -no_init -exit`` reports, for every
+instance, the worst path through its chain output pin; each report must name the instance.
 """
 from __future__ import annotations
 
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -73,20 +75,30 @@ def check(our_lib: Path, corner: str, work: Path, names: list[str] | None = None
     work.mkdir(parents=True, exist_ok=True)
     text, insts = netlist(names)
     (work / "chain.v").write_text(text)
-    script = "\n".join([
-        f"read_liberty {kit.stdcell_lib(corner)}",
-        f"read_liberty {Path(our_lib).resolve()}",
-        "read_verilog chain.v",
-        "link_design sorl_chain",
-        "set_load 0.01 [get_ports chain_out]",
-        "report_checks -unconstrained -path_delay max -from [get_ports chain_in] -to [get_ports chain_out] "
-        "-format full -fields {slew cap input_pins}",
-    ]) + "\n"
+    clocks = []
+    for k, name in enumerate(names):
+        d = describe.describe(name)
+        if d.constraints and d.storage:
+            clocks.append(f"create_clock -name en{k} -period 20 [get_ports u{k}_{name}_{d.storage.enable}]")
+    outs = {inst: describe.describe(n).arcs[0].pin for inst, n in zip(insts[1:-1], names)}
+    outs.update({"u_kit_in": KIT_BUF[2], "u_kit_out": KIT_BUF[2]})
+    lines = [f"read_liberty {kit.stdcell_lib(corner)}", f"read_liberty {Path(our_lib).resolve()}",
+             "read_verilog chain.v", "link_design sorl_chain", "set_load 0.01 [get_ports chain_out]", *clocks]
+    if clocks:
+        clk = clocks[0].split()[2]
+        lines += [f"set_input_delay 0 -clock {clk} [get_ports chain_in]",
+                  f"set_output_delay 0 -clock {clk} [get_ports chain_out]"]
+    for inst in insts:
+        lines += [f'puts "== {inst}"',
+                  f"report_checks -unconstrained -path_delay max -through [get_pins {inst}/{outs[inst]}] "
+                  "-format full -fields {slew cap input_pins}"]
+    script = "\n".join(lines) + "\n"
     (work / "sta.tcl").write_text(script)
     proc = subprocess.run([kit.tool("sta"), "-no_init", "-exit", "sta.tcl"], cwd=work, capture_output=True,
                           text=True, timeout=120, stdin=subprocess.DEVNULL)
     report = proc.stdout + proc.stderr
     (work / "sta.log").write_text(report)
-    missing = [i for i in insts if f"{i}/" not in report]
-    bad = proc.returncode != 0 or "Error" in report or "No paths found" in report
+    sections = dict(re.findall(r"^== (\S+)\n(.*?)(?=^== |\Z)", report, re.M | re.S))
+    missing = [i for i in insts if f"{i}/" not in sections.get(i, "") or "No paths found" in sections.get(i, "")]
+    bad = proc.returncode != 0 or "Error" in report
     return StaResult(not bad and not missing, report, missing)
