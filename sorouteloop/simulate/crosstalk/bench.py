@@ -229,10 +229,23 @@ def measure(path: Path, copies: list[Copy], vdd: float) -> list[Metrics]:
     return res
 
 
-def run(copies: list[Copy], rc: TrackRC, corner: str, work: Path, name: str = "bench") -> list[Metrics]:
+def run_cached(text: str, work: Path, name: str, output: str) -> Path:
+    """ngspice on ``text`` in ``work``, unless the same deck already ran there to completion
+    (same text, its log and ``output`` written after it): reruns of the study resume."""
     work = Path(work)
-    ngspice.run(deck(copies, rc, corner), work, name=name, timeout=1800)
-    return measure(work / "bench.txt", copies, ngspice.corner(corner).vdd)
+    cir, log, out = work / f"{name}.cir", work / f"{name}.log", work / output
+    done = (cir.exists() and log.exists() and out.exists() and cir.read_text() == text
+            and min(log.stat().st_mtime, out.stat().st_mtime) >= cir.stat().st_mtime
+            and "Error" not in log.read_text())
+    if not done:
+        out.unlink(missing_ok=True)
+        ngspice.run(text, work, name=name, timeout=3600)
+    return out
+
+
+def run(copies: list[Copy], rc: TrackRC, corner: str, work: Path, name: str = "bench") -> list[Metrics]:
+    out = run_cached(deck(copies, rc, corner), Path(work), name, "bench.txt")
+    return measure(out, copies, ngspice.corner(corner).vdd)
 
 
 def input_cap_ff(cell: Cell, pin: str, corner: str, work: Path, others: dict[str, str] | None = None) -> float:

@@ -43,6 +43,7 @@ class CaseResult:
     baseline: bench.Metrics         # the delay-optimal sizing
     points: list[Point] = field(default_factory=list)   # one per SWEEP target (None: not reached)
     scan: list[tuple[float, bench.Metrics]] = field(default_factory=list)  # (scale, metrics)
+    size_scan: list[tuple[float, bench.Metrics]] = field(default_factory=list)  # (size, metrics)
 
     def at(self, target: float = C.TARGET) -> Point | None:
         for p in self.points:
@@ -55,7 +56,8 @@ def _copies(n: int, sizes: list[float], prefix: str) -> list[bench.Copy]:
     return [bench.Copy(f"{prefix}{k}", n, s) for k, s in enumerate(sizes)]
 
 
-def delay_optimum(n: int, rc: TrackRC, corner: str, work: Path) -> tuple[float, bench.Metrics]:
+def delay_optimum(n: int, rc: TrackRC, corner: str, work: Path
+                  ) -> tuple[float, bench.Metrics, list[tuple[float, bench.Metrics]]]:
     grid = list(C.SIZE_GRID)
     ms = bench.run(_copies(n, grid, "s"), rc, corner, work / "size")
     k = int(np.nanargmin([m.delay_ps for m in ms]))
@@ -64,7 +66,7 @@ def delay_optimum(n: int, rc: TrackRC, corner: str, work: Path) -> tuple[float, 
     ms2 = bench.run(_copies(n, fine, "f"), rc, corner, work / "size_fine")
     allp = list(zip(grid, ms)) + list(zip(fine, ms2))
     s, m = min(allp, key=lambda p: p[1].delay_ps if np.isfinite(p[1].delay_ps) else 1e99)
-    return float(s), m
+    return float(s), m, sorted(allp, key=lambda p: p[0])
 
 
 def _interp(scan: list[tuple[float, bench.Metrics]], target: float, size: float) -> Point | None:
@@ -88,8 +90,8 @@ def _interp(scan: list[tuple[float, bench.Metrics]], target: float, size: float)
 def run_case(case: str, rc: TrackRC, corner: str, work: Path) -> CaseResult:
     n = C.CASES[case]
     work = Path(work) / f"{case}_{corner}"
-    s_opt, base = delay_optimum(n, rc, corner, work)
-    res = CaseResult(case, corner, n, s_opt, base)
+    s_opt, base, sizes = delay_optimum(n, rc, corner, work)
+    res = CaseResult(case, corner, n, s_opt, base, size_scan=sizes)
     if base.reduction >= C.TARGET:
         res.scan = [(1.0, base)]
     else:

@@ -51,6 +51,32 @@ def plot_sweep(st, what: str, path: Path) -> Path:
     return path
 
 
+def plot_waves(st, path: Path) -> Path:
+    """The two harmful aggressor events: V and Y with the receiver and with an inverter."""
+    plt = _plt()
+    w = st.waves
+    t = w["time_ns"]
+    events = [(C.AGGRESSOR_EDGES[0], "aggressors fall, victim high"),
+              (C.AGGRESSOR_EDGES[3], "aggressors rise, victim low")]
+    fig, axes = plt.subplots(1, 2, figsize=(8.4, 3.0), sharey=True)
+    for ax, (e, title) in zip(axes, events):
+        m = (t > e - 0.2) & (t < e + 1.6)
+        ax.plot(t[m], w["vf_rx"][m], "C0", lw=1, label="V (far end)")
+        ax.plot(t[m], w["y_rx"][m], "C2", lw=1.6, label="Y, sorl_rxta_1")
+        ax.plot(t[m], w["y_inv"][m], "C3--", lw=1.2, label="Y, inverter receiver")
+        ax.plot(t[m], w["ai_rx"][m], "C7:", lw=1, label="A_I (tap)")
+        ax.set_title(title, fontsize=9)
+        ax.set_xlabel("time (ns)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7)
+    fig.suptitle(f"driver {float(w['size']):g}, {st.corners[0]}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    return path
+
+
 def plot_map(st, path: Path) -> Path:
     plt = _plt()
     corners = [c for c in st.corners if c in st.maps]
@@ -203,16 +229,51 @@ def _window_section(st, map_png: str | None) -> list[str]:
     return out
 
 
+def _summary(st) -> list[str]:
+    """The findings in a few lines, from the numbers below."""
+    out = ["## Findings", ""]
+    for corner in st.corners:
+        one = st.cases.get(("I", corner))
+        rx = st.receiver.get(corner)
+        if not one or not rx or not one.at():
+            continue
+        p = one.at()
+        met = [c for c in C.CASES if c != "I" and st.cases.get((c, corner)) and
+               st.cases[(c, corner)].at() and st.cases[(c, corner)].at().at_baseline]
+        small = rx.smallest_protected()
+        line = (f"- {corner}: case (I) reaches 95 % by upsizing its delay-optimal inverters "
+                f"x{p.scale:.2f} ({p.delay_ps:.0f} ps, {p.area_um2:.2f} um2 W*L); "
+                + (f"cases ({', '.join(met)}) meet it at their delay-optimal sizing (slower: more stages). "
+                   if met else "")
+                + f"The receiver with case (I)'s delay-optimal driver reaches {100 * rx.at_opt.reduction:.1f} % "
+                f"at {rx.at_opt.delay_ps:.0f} ps ({100 * (rx.at_opt.delay_ps / p.delay_ps - 1):+.0f} % delay, "
+                f"{rx.at_opt.area_um2:.2f} um2)")
+        if small:
+            s_, m = small
+            line += (f"; it keeps 95 % down to a driver of size {s_:g} ({m.area_um2:.2f} um2, "
+                     f"{m.delay_ps:.0f} ps)")
+            inv = dict(one.size_scan).get(s_)
+            line += (f", where case (I)'s inverters of that size leave {100 * (1 - inv.reduction):.0f} % "
+                     "of VDD as output glitch." if inv else ".")
+        out.append(line)
+    out += ["- On this 500 um track the repeater solutions are cheap: the delay-optimal driver already "
+            "holds the victim well, so the receiver buys protection of weak drivers and of wide, tall "
+            "glitches (map below) at the price of delay, not a delay or power advantage.", ""]
+    return out
+
+
 def write(st, out: Path) -> Path:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     delay_png = plot_sweep(st, "delay", out / "crosstalk_delay.png")
     power_png = plot_sweep(st, "power", out / "crosstalk_power.png")
     map_png = plot_map(st, out / "crosstalk_map.png") if st.maps else None
+    wave_png = plot_waves(st, out / "crosstalk_wave.png") if st.waves else None
     md = ["# Crosstalk study: repeaters (I)-(V) against the threshold-adjust receiver", "",
-          f"Written by `make study` (`python -m sorouteloop study`) in {st.seconds:.0f} s; corners "
-          f"{', '.join(st.corners)}. After Skoufis et al., ISQED 2007 (refs/001); their figures are "
-          "context, not pass marks.", "",
+          f"Written by `make study` (`python -m sorouteloop study`); corners {', '.join(st.corners)}. "
+          "Decks that already ran unchanged in build/crosstalk are reused, so a rerun only simulates "
+          "what changed. After Skoufis et al., ISQED 2007 (refs/001); their figures are context, not "
+          "pass marks.", "", *_summary(st),
           "Receiver (`sorl_rxta_1`): Y = V. A small inverter V -> X, an output inverter X -> Y; on X "
           "a pull-up stack [Y][A_I][A_DD] and a pull-down stack of the same gates per aggressor. A_DD "
           "is A_D (from `sorl_atap_1`: two minimum inverters) delayed by two stacked-inverter stages "
@@ -222,6 +283,10 @@ def write(st, out: Path) -> Path:
     md += ["## Delay and power from 75 % to 95 % glitch reduction", "",
            f"![delay]({delay_png.name})", "", f"![power]({power_png.name})", "",
            "A case whose delay-optimal sizing already reaches a target keeps scale 1 there.", ""]
+    if wave_png:
+        md += ["## Waveforms", "", f"![waveforms]({wave_png.name})", "",
+               "The receiver case with the smallest protected driver: the glitch on V is the same for "
+               "both receivers; the inverter passes it, the receiver holds Y.", ""]
     md += _window_section(st, map_png.name if map_png else None)
     md += ["## Notes", "",
            "- Magic 8.3.629's ext2spice adds every coupling capacitance once more to the node's "

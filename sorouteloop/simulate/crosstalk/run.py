@@ -10,7 +10,7 @@ from __future__ import annotations
 import argparse
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,6 +34,7 @@ class Study:
     windows: dict[str, window.Window] = field(default_factory=dict)
     maps: dict[str, window.GlitchMap] = field(default_factory=dict)
     tap_cin_ff: dict[str, float] = field(default_factory=dict)
+    waves: dict | None = None
     seconds: float = 0.0
 
 
@@ -78,7 +79,7 @@ def run(jobs: int = 4, quick: bool = False, work: Path = WORK, say=None) -> Stud
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = {ex.submit(cases.run_case, case, rc, corner, work / "cases"): (case, corner)
                 for case, corner in todo}
-        for k, f in enumerate(futs, 1):
+        for k, f in enumerate(as_completed(futs), 1):
             res = f.result()
             st.cases[futs[f]] = res
             p = res.at()
@@ -92,6 +93,8 @@ def run(jobs: int = 4, quick: bool = False, work: Path = WORK, say=None) -> Stud
             st.receiver[corner] = f.result()
             m = st.receiver[corner].at_opt
             say(f"receiver {corner}: {100 * m.reduction:.1f} %, delay {m.delay_ps:.0f} ps")
+        size = window_sizes(st.receiver[corners[0]])[0]
+        wave = ex.submit(window.waveforms, size, rc, corners[0], rx, tap, work / "wave")
         wfuts = {}
         for corner in corners:
             wfuts[corner] = ex.submit(window.window, window_sizes(st.receiver[corner]), rc, corner, tap,
@@ -102,6 +105,7 @@ def run(jobs: int = 4, quick: bool = False, work: Path = WORK, say=None) -> Stud
             say(f"window {corner}: provided {w.provided_ps:.0f} ps, needed "
                 + ", ".join(f"{d:.0f} ps at driver {s:g}" if d is not None else f"> grid at driver {s:g}"
                             for s, d in w.needed_ps.items()))
+        st.waves = wave.result()
     if not quick:
         for corner in corners:
             st.maps[corner] = window.glitch_map(rx, tap, corner, work / "map" / corner, jobs)

@@ -94,8 +94,7 @@ def _map_row(rxta: bench.Cell, tap: bench.Cell, corner: str, pol: str, i: int, w
     lines += [f".tran {C.STEP_NS}n {stop:.3f}n", ".control", "set wr_singlescale", "run",
               f"wrdata map.txt {' '.join(vecs)}", ".endc", ".end"]
     work = Path(work) / f"{pol}{i}"
-    ngspice.run("\n".join(lines) + "\n", work, name="map", timeout=1800)
-    data = np.loadtxt(work / "map.txt", ndmin=2)
+    data = np.loadtxt(bench.run_cached("\n".join(lines) + "\n", work, "map", "map.txt"), ndmin=2)
     t = data[:, 0] * 1e9
     row = []
     for k in range(len(C.MAP_WIDTHS_NS)):
@@ -165,8 +164,7 @@ def window(sizes: list[float], rc: TrackRC, corner: str, tap: bench.Cell, work: 
     cp = bench.Copy("w", 0, sizes[0], receiver=sch, tap=tap)
     deck = bench.deck([cp], rc, corner).replace(
         "wrdata bench.txt", "wrdata probe.txt v(ai_w) v(xrx_w.a_dd)\nwrdata bench.txt")
-    ngspice.run(deck, work / "provided", name="provided", timeout=1800)
-    d = np.loadtxt(work / "provided" / "probe.txt", ndmin=2)
+    d = np.loadtxt(bench.run_cached(deck, work / "provided", "provided", "probe.txt"), ndmin=2)
     t = d[:, 0] * 1e9
     ai = _crossings(t, d[:, 1], vdd / 2)
     add = _crossings(t, d[:, 2], vdd / 2)
@@ -194,3 +192,17 @@ def window(sizes: list[float], rc: TrackRC, corner: str, tap: bench.Cell, work: 
         scan.setdefault(size, []).append((dt, m.reduction))
     needed = {s: next((dt for dt, r in sc if r >= C.TARGET), None) for s, sc in scan.items()}
     return Window(corner, provided_ps, needed, scan)
+
+
+def waveforms(size: float, rc: TrackRC, corner: str, rxta: bench.Cell, tap: bench.Cell,
+              work: Path) -> dict[str, np.ndarray]:
+    """V, Y and A_I around the aggressor edges: the receiver against an inverter receiver of the
+    same driver size (for the report's picture)."""
+    copies = [bench.Copy("rx", 0, size, receiver=rxta, tap=tap), bench.Copy("inv", 0, size)]
+    names = ["vf_rx", "y_rx", "ai_rx", "vf_inv", "y_inv"]
+    deck = bench.deck(copies, rc, corner).replace(
+        "wrdata bench.txt", "wrdata wave.txt " + " ".join(f"v({n})" for n in names) + "\nwrdata bench.txt")
+    d = np.loadtxt(bench.run_cached(deck, Path(work), "wave", "wave.txt"), ndmin=2)
+    out = {"time_ns": d[:, 0] * 1e9, "size": np.array(size)}
+    out.update({n: d[:, 1 + k] for k, n in enumerate(names)})
+    return out
