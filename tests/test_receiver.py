@@ -1,13 +1,11 @@
 """The threshold-adjust receiver and the aggressor tap: bad input, the damaged copies that the
 checks must catch (made from the freshly drawn cell), and the crosstalk study's helpers."""
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sorouteloop import schematics
 from sorouteloop.layout import cells
-from sorouteloop.layout.cells.rx import RxtaParams
 from sorouteloop.layout.track import extract_track
 from sorouteloop.rules import RuleError
 from sorouteloop.signoff import assemble, drc, lvs

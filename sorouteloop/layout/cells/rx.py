@@ -31,7 +31,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from sorouteloop.layout import mos
-from sorouteloop.layout.geom import CELL_H, Box, CellDraw, box, half_y
+from sorouteloop.layout.geom import Box, CellDraw, box, half_y
 from sorouteloop.layout.spec import Spec
 from sorouteloop.layout.template import PLAN, band_box, frame, width_for
 from sorouteloop.rules import LIB, R, RuleError, snap
