@@ -22,6 +22,8 @@ from sorouteloop.views.liberty.kitlib import Conventions
 from sorouteloop.views.liberty.sim import CharError, Instance
 
 A_NS_TO_PC = 1e3   # integral of amperes over ns, in pC
+HEAVY_FROM = 5          # load index from which a point counts as heavy (0.6 and 1.0 x max load)
+HEAVY_SETTLE_NS = 6.0   # their settling time (ramp excluded): about 4.6 output time constants
 ENERGY_SETTLED = 0.01  # the output lies this close to its rail where an energy window starts and ends
 
 
@@ -91,14 +93,13 @@ def _edges(w: sim.Waves, k: int, inst: Instance, out_vec: str, conv: Conventions
 
 
 def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
-               work: Path, points: list[tuple[float, float]]) -> list[dict[str, Edge]]:
-    """Measured edges at (slew, load) points that share one slew (one transient); an output that
-    has not settled by the end of its slot gets one retry with twice the settling time."""
+               work: Path, points: list[tuple[float, float]], settle: float = sim.SETTLE_NS) -> list[dict[str, Edge]]:
+    """Measured edges at (slew, load) points (one transient); an output that has not settled by
+    the end of its slot gets up to two retries, each with twice the settling time."""
     c = ngspice.corner(corner)
     insts = [Instance(arc.steps, arc.related, s, ((arc.pin, ld),), long=arc.long) for s, ld in points]
     what = f"{top.removesuffix('_tapped')} arc {arc.label} at {corner}"
     inputs, outputs = list(desc.inputs), list(desc.outputs)
-    settle = sim.SETTLE_NS
     for attempt in (0, 1, 2):
         w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, settle)
         try:
@@ -123,9 +124,14 @@ def tables_from(rows: list[dict[str, Edge]], shape: tuple[int, ...]) -> dict[str
 
 def arc_row(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
             work: Path, slew: float) -> list[dict[str, Edge]]:
-    """One row of the arc's tables: the given slew at every load of the cell's load index."""
+    """One row of the arc's tables: the given slew at every load of the cell's load index. Light
+    and heavy loads run apart, the heavy ones with a longer settling time (the energy window
+    needs the output within 1 % of its rail)."""
     loads = conv.load_index(desc.drive * conv.max_cap)
-    return arc_points(netlist, top, desc, arc, corner, conv, work, [(slew, ld) for ld in loads])
+    out = []
+    for g, (part, settle) in enumerate(((loads[:HEAVY_FROM], sim.SETTLE_NS), (loads[HEAVY_FROM:], HEAVY_SETTLE_NS))):
+        out += arc_points(netlist, top, desc, arc, corner, conv, work / f"g{g}", [(slew, ld) for ld in part], settle)
+    return out
 
 
 def pin_caps(netlist: Path, top: str, desc: Description, corner: str, conv: Conventions,

@@ -17,7 +17,7 @@ from sorouteloop.simulate import ngspice
 from sorouteloop.views.liberty.kitlib import Conventions
 
 SHORT_SLOT_NS = 1.0      # a slot in which only other pins change (writes, set-up)
-SETTLE_NS = 4.0          # after the slowest ramp, for the output to settle (doubled on a retry)
+SETTLE_NS = 2.5          # after the slowest ramp, for the output to settle (doubled on a retry)
 SETTLED = 0.05           # a settled node lies within this fraction of VDD of a rail
 STEP_PS = 5.0            # .tran step
 TMAX_PS = 10.0           # ngspice's largest internal step
