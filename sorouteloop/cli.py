@@ -47,8 +47,10 @@ def _study(args) -> int:
 def _views(args) -> int:
     from sorouteloop.views import lef
     from sorouteloop.views.liberty import run
-    print(lef.generate())
-    return run.main(args.rest)
+    rc = run.main(args.rest)
+    if rc == 0:
+        print(lef.generate())
+    return rc
 
 
 COMMANDS = {

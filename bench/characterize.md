@@ -26,15 +26,16 @@ apart), one for the pin capacitances of a cell, one for its leakage states, and 
 ## Method check against the kit (`--kit-check`)
 
 Our characteriser on the kit's own `sg13g2_buf_1` (kit SPICE netlist, no parasitics), typ, against
-the kit Liberty's tables (gear 5 ps, before the energy-window fix; delays and transitions):
+the kit Liberty's tables (trapezoidal, 10 ps, as shipped):
 
 | sg13g2_buf_1 at typ vs kit Liberty | mean abs diff % | max abs diff % |
 |---|---:|---:|
 | cell_rise | 1.9 | 8.6 |
-| cell_fall | 2.3 | 7.7 |
+| cell_fall | 1.9 | 6.9 |
 | rise_transition | 1.7 | 9.2 |
 | fall_transition | 1.8 | 7.1 |
-| rise_power | 3.4 | 12.9 |
+| rise_power | 3.5 | 13.3 |
+| fall_power | 2.6 | 13.8 |
 
-(fall_power then differed at the largest loads because the output had not settled inside the
-energy window; the window now must end within 1 % of the rail, which the check found.)
+(An earlier version's fall_power was off at the largest loads: the output had not settled inside
+the energy window. This check found it; the window now must start and end within 1 % of the rail.)
