@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHONDONTWRITEBYTECODE := 1
 TOOLS      := magic netgen ngspice iverilog vvp klayout
 
-.PHONY: all venv check-tools gds signoff test bench rules png clean size views study
+.PHONY: all venv check-tools gds signoff test bench rules png clean size views study block
 
 all: signoff
 
@@ -65,6 +65,10 @@ views: venv check-tools
 # crosstalk study: repeaters (I)-(V) against sorl_rxta_1 (reports/crosstalk.md + PNGs)
 study: venv check-tools
 	$(PY) -m sorouteloop study --jobs $(JOBS)
+
+# the fabric slice through OpenROAD-flow-scripts, its checks and reports/block.md
+block: venv check-tools
+	$(PY) -m sorouteloop block --report reports/block.md
 
 rules: venv
 	$(PY) -m sorouteloop.rules.make_table

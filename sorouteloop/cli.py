@@ -1,6 +1,6 @@
 """Command line: ``python -m sorouteloop <command> ...`` (or the ``sorouteloop`` script).
 
-Commands: gds, png, signoff, size, views, study. Errors of set-up or input (kit, tool, rule,
+Commands: gds, png, signoff, size, views, study, block. Errors of set-up or input (kit, tool, rule,
 unknown cell or parameter) print one line and exit 2.
 """
 from __future__ import annotations
@@ -29,19 +29,13 @@ def _png(args) -> int:
     return 0
 
 
-def _signoff(args) -> int:
-    from sorouteloop.signoff import run
-    return run.main(args.rest)
-
-
-def _size(args) -> int:
-    from sorouteloop.size import run
-    return run.main(args.rest)
-
-
-def _study(args) -> int:
-    from sorouteloop.simulate.crosstalk import run
-    return run.main(args.rest)
+def _passthrough(module: str):
+    """A command with its own argument parser: it gets every argument (also --help) unparsed."""
+    def call(args) -> int:
+        import importlib
+        return importlib.import_module(module).main(args.rest)
+    call.passthrough = True
+    return call
 
 
 def _views(args) -> int:
@@ -56,11 +50,15 @@ def _views(args) -> int:
 COMMANDS = {
     "gds": (_gds, "write build/gds/<cell>.gds"),
     "png": (_png, "write build/png/<cell>.png (layout pictures)"),
-    "signoff": (_signoff, "kit DRC, LVS and post-layout simulation of the library"),
-    "size": (_size, "size a cell against post-layout scores (Optuna study in build/size/)"),
+    "signoff": (_passthrough("sorouteloop.signoff.run"), "kit DRC, LVS and post-layout simulation of the library"),
+    "size": (_passthrough("sorouteloop.size.run"), "size a cell against post-layout scores (Optuna study in build/size/)"),
     "views": (_views, "regenerate lib/sorouteloop.lef and the Liberty files at three corners"),
-    "study": (_study, "crosstalk study: repeaters (I)-(V) vs the receiver (reports/crosstalk.md)"),
+    "study": (_passthrough("sorouteloop.simulate.crosstalk.run"),
+              "crosstalk study: repeaters (I)-(V) vs the receiver (reports/crosstalk.md)"),
+    "block": (_passthrough("sorouteloop.block.run"), "place and route the fabric slice with ORFS, check it, report"),
 }
+_views.passthrough = True
+PASSTHROUGH = {name for name, (fn, _) in COMMANDS.items() if getattr(fn, "passthrough", False)}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -68,13 +66,12 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="sorouteloop")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, (_, help_) in COMMANDS.items():
-        p = sub.add_parser(name, help=help_, add_help=name not in ("signoff", "size", "views", "study"))
-        if name in ("signoff", "size", "views", "study"):
+        p = sub.add_parser(name, help=help_, add_help=name not in PASSTHROUGH)
+        if name in PASSTHROUGH:
             p.add_argument("rest", nargs=argparse.REMAINDER)
         else:
             p.add_argument("cells", nargs="*")
-    # commands with their own parser get every argument (also --help) unparsed
-    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in ("signoff", "size", "views", "study")
+    args = (argparse.Namespace(cmd=argv[0], rest=argv[1:]) if argv and argv[0] in PASSTHROUGH
             else ap.parse_args(argv))
     try:
         return COMMANDS[args.cmd][0](args)
