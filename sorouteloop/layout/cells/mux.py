@@ -146,15 +146,18 @@ PIN_REACH = snap(PLAN.col_pitch - R["Cnt.a"] / 2 - R["M1.b"] - R["V1.a"] / 2 - R
 PIN_REACH_NEAR = snap(PLAN.col_pitch - M1_LANDING / 2 - R["M1.b"] - R["V1.a"] / 2 - R["V1.c"])
 
 
-def _first_fit(x: float, offsets: list[float], windows: list[tuple[float, float]] | None = None) -> float:
+def _first_fit(x: float, offsets: list[float], windows: list[tuple[float, float]] | None = None,
+               track_min: float = 0.0) -> float:
     """Smallest x' >= x (grid steps) that puts every column x' + offset within reach of a track:
-    ``windows`` gives per column the allowed (track - column) range (default +-PIN_REACH)."""
+    ``windows`` gives per column the allowed (track - column) range (default +-PIN_REACH);
+    the first column's track must lie at or right of ``track_min``."""
     step = R["grid"]
     windows = windows or [(-PIN_REACH, PIN_REACH)] * len(offsets)
-    for k in range(int(LIB["track_pitch"] / step) + 1):
+    for k in range(int(2 * LIB["track_pitch"] / step) + 1):
         t = snap(x + k * step)
         cols = [snap(t + d) for d in offsets]
-        if all(lo - 1e-9 <= mos.track_near(c) - c <= hi + 1e-9 for c, (lo, hi) in zip(cols, windows)):
+        if (all(lo - 1e-9 <= mos.track_near(c) - c <= hi + 1e-9 for c, (lo, hi) in zip(cols, windows))
+                and mos.track_near(cols[0]) >= track_min - 1e-9):
             return t
     raise RuleError(f"no column position near x={x:.3f} puts the pins on routing tracks")
 
@@ -185,7 +188,10 @@ def draw_mux2(name: str, p: MuxParams = MuxParams()) -> CellDraw:
     # tree [A0 m A1] in half 0's pmos row, right of the restore lines
     t0 = snap(max(v + CG + LINE_CLEAR + AE,                         # x_mb line vs tree pmos
                   v + CP + AE + LINE_CLEAR - CG - CP))              # QN0 line vs restore pmos
-    t0 = _first_fit(t0, [0.0, 2 * CP], [(-PIN_REACH, PIN_REACH_NEAR), (-PIN_REACH_NEAR, PIN_REACH)])
+    # A0's Via1 pad on Metal2 keeps Mn.b from the X strap of the restore
+    m2_clear = snap(R["V1.a"] / 2 + R["M2.c"] + R["Mn.b"] + R["Mn.a"] / 2)
+    t0 = _first_fit(t0, [0.0, 2 * CP], [(-PIN_REACH, PIN_REACH_NEAR), (-PIN_REACH_NEAR, PIN_REACH)],
+                    track_min=v + restore_offsets()["x_out"] + m2_clear)
     x_mid = snap(t0 + CP)
     rs = draw_restore(cd, v, p, m_from=x_mid)
     tree = mos.island(cd, 0, t0, None, ["A0", "m", "A1"], ["Q0", "QN0"], wp=p.wp_t, band_reach=False)

@@ -1,0 +1,307 @@
+"""Configuration bit and routing muxes beside the kit cells FABulous uses on IHP, in one run with the
+same extraction and bench.
+
+    python bench/config_cells.py [--corners typ slow] [--out bench/config_cells.md] [--no-pulse-json]
+
+Pairs: sorl_mux4_1 vs sg13g2_mux4_1 + 2 x sg13g2_dlhq_1; sorl_mux2_1 vs sg13g2_mux2_1 +
+sg13g2_dlhq_1; sorl_cfgbit_1 vs sg13g2_dlhq_1. Ours between two taps (the signed-off structure),
+the kit cells read from the kit GDS where they lie; all extracted by Magic with R and C.
+
+Bench: input ramp 0-VDD in SLEW_PS, LOAD_FF on the output. Delay 50 %-50 % from the data input
+(mux: A0 with the bits written to select it; bit and latch: D with WE/GATE high) to the output.
+Energy per output transition: supply plus data-source energy over a rise and a fall, minus the
+load's C*V^2, halved. Leakage: mean supply power in the two settled data states (the kit row
+adds its latches). Write time: the minimum WE/GATE pulse (simulate/pulse.py, binary search).
+The muxes' output swing at the slow corner is the settled X level at the end of each half period.
+Also records our minimum WE pulses at every corner in layout/cells/params/<cell>.write_pulse.json
+(read by the Liberty view as min_pulse_width on WE).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+os.environ["PDK"] = "ihp-sg13g2"
+
+import klayout.db as kdb  # noqa: E402
+
+from sorouteloop import kit  # noqa: E402
+from sorouteloop.extract import magic  # noqa: E402
+from sorouteloop.layout import cells  # noqa: E402
+from sorouteloop.layout.geom import CELL_H  # noqa: E402
+from sorouteloop.signoff import assemble  # noqa: E402
+from sorouteloop.simulate import ngspice, pulse  # noqa: E402
+
+WORK = Path("build/bench/config_cells")
+PARAMS = cells.PARAMS_DIR        # <cell>.write_pulse.json beside the cell's sizes (Liberty reads it)
+SLEW_PS = 50.0
+LOAD_FF = 10.0
+T_WRITE_NS, T_RISE_NS, T_FALL_NS, T_STOP_NS = 1.0, 3.0, 7.0, 11.0
+
+# row: (ours, kit cells of the combination with counts, arcs keyed by cell)
+ROWS = [
+    ("sorl_mux4_1", [("sg13g2_mux4_1", 1), ("sg13g2_dlhq_1", 2)]),
+    ("sorl_mux2_1", [("sg13g2_mux2_1", 1), ("sg13g2_dlhq_1", 1)]),
+    ("sorl_cfgbit_1", [("sg13g2_dlhq_1", 1)]),
+]
+# arc: input that toggles, output, static levels, pins held high while the bits are written
+ARCS = {
+    "sorl_mux4_1": ("A0", "X", {"D0": 0, "D1": 0}, ["WE"]),
+    "sorl_mux2_1": ("A0", "X", {"D0": 0}, ["WE"]),
+    "sorl_cfgbit_1": ("D", "Q", {"WE": 1}, []),
+    "sg13g2_mux4_1": ("A0", "X", {"S0": 0, "S1": 0}, []),
+    "sg13g2_mux2_1": ("A0", "X", {"S": 0}, []),
+    "sg13g2_dlhq_1": ("D", "Q", {"GATE": 1}, []),
+}
+OUTPUT_PINS = {"X", "Q", "QN"}
+
+
+def extract_ours(name: str) -> tuple[Path, str, float]:
+    lib, top, _ = assemble.between_taps(name)
+    work = WORK / name
+    work.mkdir(parents=True, exist_ok=True)
+    gds = work / f"{top}.gds"
+    lib.write_gds(str(gds))
+    return magic.extract(gds, top, work, "rc"), top, cells.draw(name).width * CELL_H
+
+
+def extract_kit(name: str) -> tuple[Path, str, float]:
+    """Copy the kit cell (read where it lies) into a build GDS and extract it the same way."""
+    src = kdb.Layout()
+    src.read(str(kit.stdcell("gds")))
+    cell = src.cell(name)
+    work = WORK / name
+    work.mkdir(parents=True, exist_ok=True)
+    gds = work / f"{name}.gds"
+    cell.write(str(gds))
+    bnd = kdb.Region(cell.begin_shapes_rec(src.find_layer(189, 4))).bbox().to_dtype(src.dbu)
+    return magic.extract(gds, name, work, "rc"), name, bnd.width() * bnd.height()
+
+
+def arc_deck(net: Path, top: str, cell: str, c: ngspice.Corner) -> str:
+    pin, out, static, write = ARCS[cell]
+    v, s = c.vdd, SLEW_PS / 1000
+    lines = [f"* {cell}: {pin} -> {out} at {c.name}", ngspice.header(c), f".include {net.resolve()}",
+             f"Vvdd VDD 0 {v}", "Vvss VSS 0 0"]
+    ports = magic.subckt_ports(net, top)
+    for p in ports:
+        if p in ("VDD", "VSS") or p in OUTPUT_PINS:
+            continue
+        if p == pin:
+            pts = f"0 0 {T_RISE_NS}n 0 {T_RISE_NS + s}n {v} {T_FALL_NS}n {v} {T_FALL_NS + s}n 0"
+        elif p in write:
+            pts = f"0 {v} {T_WRITE_NS}n {v} {T_WRITE_NS + s}n 0"
+        else:
+            pts = f"0 {static.get(p, 0) * v}"
+        lines.append(f"V{p} {p} 0 PWL({pts})")
+    lines += [f"Xdut {' '.join(ports)} {top}", f"Cload {out} 0 {LOAD_FF}f", f".tran 2p {T_STOP_NS}n",
+              ".control", "run", "let p_vdd = -v(VDD)*i(Vvdd)", f"let p_in = -v({pin})*i(V{pin})",
+              "let i_vdd = -i(Vvdd)"]
+    h = v / 2
+    e0 = T_RISE_NS - 0.2
+    lines += [
+        f"meas tran tpd_r trig v({pin}) val={h} rise=1 targ v({out}) val={h} rise=1",
+        f"meas tran tpd_f trig v({pin}) val={h} fall=1 targ v({out}) val={h} fall=1",
+        f"meas tran e_vdd integ p_vdd from={e0}n to={T_STOP_NS}n",
+        f"meas tran e_in integ p_in from={e0}n to={T_STOP_NS}n",
+        f"meas tran i_hi avg i_vdd from={T_FALL_NS - 1.0}n to={T_FALL_NS - 0.1}n",
+        f"meas tran i_lo avg i_vdd from={T_STOP_NS - 1.0}n to={T_STOP_NS - 0.1}n",
+        f"meas tran out_hi find v({out}) at={T_FALL_NS - 0.1}n",
+        f"meas tran out_lo find v({out}) at={T_STOP_NS - 0.1}n",
+        f"wrdata wave.txt v({pin}) v({out})", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(cell: str, ext, corner: str) -> dict:
+    c = ngspice.corner(corner)
+    work = WORK / cell / corner
+    m = ngspice.measures(ngspice.run(arc_deck(ext[0], ext[1], cell, c), work, "arc"))
+    need = ("tpd_r", "tpd_f", "e_vdd", "e_in", "i_hi", "i_lo", "out_hi", "out_lo")
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise ngspice.SimError(f"{cell} at {corner}: measures {missing} failed ({work}/arc.log)")
+    load_e = LOAD_FF * 1e-15 * c.vdd ** 2
+    return {"tpd_r": m["tpd_r"], "tpd_f": m["tpd_f"],
+            "energy": (m["e_vdd"] + m["e_in"] - load_e) / 2,
+            "leak": (m["i_hi"] + m["i_lo"]) / 2 * c.vdd,
+            "out_hi": m["out_hi"], "out_lo": m["out_lo"], "vdd": c.vdd, "wave": work / "wave.txt"}
+
+
+def write_time(cell: str, ext, corner: str, fresh: bool = False) -> float:
+    """Minimum write pulse (ps); kept in build/ per cell and corner so a rerun reuses it."""
+    cache = WORK / cell / f"pulse_{corner}.json"
+    if cache.exists() and not fresh:
+        return json.loads(cache.read_text())["min_pulse_ps"]
+    r = pulse.search(ext[0], ext[1], cell, corner, WORK / cell / "pulse", pulse.PROBES[cell])
+    cache.write_text(json.dumps({"min_pulse_ps": r.min_pulse_ps, "widths_ps": r.widths_ps, "runs": r.runs}))
+    return r.min_pulse_ps
+
+
+def plot_waves(res: dict, corner: str, path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    names = [r[0] for r in ROWS] + ["sg13g2_mux4_1"]
+    fig, axes = plt.subplots(len(names), 1, figsize=(8, 2.0 * len(names)), sharex=True)
+    for ax, n in zip(axes, names):
+        d = np.loadtxt(res[(n, corner)]["wave"])
+        ax.plot(d[:, 0] * 1e9, d[:, 1], label=ARCS[n][0], lw=1)
+        ax.plot(d[:, 2] * 1e9, d[:, 3], label=ARCS[n][1], lw=1.5)
+        ax.set_ylabel("V")
+        ax.set_title(f"{n} at {corner}", fontsize=9)
+        ax.legend(loc="right", fontsize=8)
+    axes[-1].set_xlabel("time (ns)")
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corners", nargs="+", default=["typ", "slow"])
+    ap.add_argument("--out", default="bench/config_cells.md")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--no-pulse-json", action="store_true", help="do not rewrite <cell>.write_pulse.json")
+    ap.add_argument("--fresh", action="store_true", help="search the write pulses again (no reuse)")
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report from the last run's results")
+    a = ap.parse_args(argv)
+    if a.report_only:
+        res, wts, ext, corners, secs = load_results()
+        text = report(res, wts, ext, corners, secs)
+        print(text)
+        Path(a.out).write_text(text)
+        return 0
+    t0 = time.time()
+    ours = [r[0] for r in ROWS]
+    kits = sorted({k for r in ROWS for k, _ in r[1]})
+    names = ours + kits
+    writers = [(n, c) for n in ours for c in ngspice.CORNERS] + [("sg13g2_dlhq_1", c) for c in a.corners]
+    with ThreadPoolExecutor(a.jobs) as ex:
+        ext = dict(zip(names, ex.map(lambda n: extract_ours(n) if n.startswith("sorl") else extract_kit(n), names)))
+        print(f"extracted {len(names)} cells ({time.time() - t0:.0f} s)", flush=True)
+        arcs = {(n, c): ex.submit(measure, n, ext[n], c) for n in names for c in a.corners}
+        res = {k: f.result() for k, f in arcs.items()}
+        print(f"arcs done ({time.time() - t0:.0f} s)", flush=True)
+        wt = {(n, c): ex.submit(write_time, n, ext[n], c, a.fresh) for n, c in writers}
+        wts = {}
+        for k, f in wt.items():
+            wts[k] = f.result()
+            print(f"write pulse {k[0]} {k[1]}: {wts[k]:.0f} ps ({time.time() - t0:.0f} s)", flush=True)
+    print(f"write pulses done ({time.time() - t0:.0f} s)", flush=True)
+    save_results(res, wts, ext, a.corners, time.time() - t0)
+    text = report(res, wts, ext, a.corners, time.time() - t0)
+    print(text)
+    if a.out:
+        Path(a.out).write_text(text)
+    plot_waves(res, a.corners[-1], WORK / f"waves_{a.corners[-1]}.png")
+    if not a.no_pulse_json:
+        for n in ours:
+            data = {"_": f"minimum WE pulse of {n} (50 %-50 %, ps), measured on the Magic R+C extraction "
+                         f"between taps by simulate/pulse.py (binary search to {pulse.TOL_PS:g} ps, edges "
+                         f"{pulse.SLEW_PS:g} ps, writes 0 and 1 seen at the output) with bench/config_cells.py",
+                    "min_pulse_width_ps": {c: round(wts[(n, c)], 1) for c in ngspice.CORNERS}}
+            (PARAMS / f"{n}.write_pulse.json").write_text(json.dumps(data, indent=1) + "\n")
+    return 0
+
+
+RESULTS = WORK / "results.json"
+
+
+def save_results(res, wts, ext, corners, secs) -> None:
+    data = {"res": [[n, c, {k: (str(v) if isinstance(v, Path) else v) for k, v in r.items()}]
+                    for (n, c), r in res.items()],
+            "wts": [[n, c, v] for (n, c), v in wts.items()],
+            "ext": {n: [str(e[0]), e[1], e[2]] for n, e in ext.items()}, "corners": corners, "secs": secs}
+    RESULTS.write_text(json.dumps(data, indent=1))
+
+
+def load_results():
+    data = json.loads(RESULTS.read_text())
+    res = {(n, c): dict(r, wave=Path(r["wave"])) for n, c, r in data["res"]}
+    wts = {(n, c): v for n, c, v in data["wts"]}
+    ext = {n: (Path(e[0]), e[1], e[2]) for n, e in data["ext"].items()}
+    return res, wts, ext, data["corners"], data["secs"]
+
+
+def _combo(row, ext, res, wts, c) -> dict:
+    ours, kits = row
+    main_cell = kits[0][0]
+    area = sum(ext[k][2] * n for k, n in kits)
+    leak = sum(res[(k, c)]["leak"] * n for k, n in kits)
+    r = res[(main_cell, c)]
+    return {"area": area, "tpd": max(r["tpd_r"], r["tpd_f"]), "tpd_r": r["tpd_r"], "tpd_f": r["tpd_f"],
+            "energy": r["energy"], "leak": leak, "write": wts[("sg13g2_dlhq_1", c)]}
+
+
+def report(res, wts, ext, corners, secs) -> str:
+    lines = [
+        "# Configuration bit and routing muxes beside the kit cells",
+        "",
+        f"Measured {time.strftime('%Y-%m-%d')} by `python bench/config_cells.py` in one run ({secs:.0f} s): "
+        "Magic R+C extraction of all cells, ngspice with the kit models.",
+        f"Input ramp {SLEW_PS:g} ps (0-VDD), load {LOAD_FF:g} fF. Delay data -> output 50 %-50 % (mux: A0 "
+        "with the bits written to select it; bit/latch: D with WE/GATE high), worst of rise/fall. Energy per "
+        "output transition from supply and data source, load C*V^2 removed. Leakage: mean of the two settled "
+        "states (kit row: all its cells). Write: minimum WE/GATE pulse (binary search, simulate/pulse.py).",
+        "",
+        "| corner | cell | area um2 | delay ps (rise/fall) | energy fJ | leakage nW | write ps | area / delay / energy vs kit |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for c in corners:
+        for row in ROWS:
+            o = res[(row[0], c)]
+            k = _combo(row, ext, res, wts, c)
+            tpd = max(o["tpd_r"], o["tpd_f"])
+            kit_name = " + ".join(f"{n} x {name}" if n > 1 else name for name, n in row[1])
+            lines.append(f"| {c} | {row[0]} | {ext[row[0]][2]:.1f} | {tpd * 1e12:.0f} ({o['tpd_r'] * 1e12:.0f}/"
+                         f"{o['tpd_f'] * 1e12:.0f}) | {o['energy'] * 1e15:.2f} | {o['leak'] * 1e9:.2f} | "
+                         f"{wts[(row[0], c)]:.0f} | {ext[row[0]][2] / k['area']:.0%} / {tpd / k['tpd']:.0%} / "
+                         f"{o['energy'] / k['energy']:.0%} |")
+            lines.append(f"| {c} | {kit_name} | {k['area']:.1f} | {k['tpd'] * 1e12:.0f} ({k['tpd_r'] * 1e12:.0f}/"
+                         f"{k['tpd_f'] * 1e12:.0f}) | {k['energy'] * 1e15:.2f} | {k['leak'] * 1e9:.2f} | "
+                         f"{k['write']:.0f} | |")
+    slow = corners[-1]
+    lines += ["", f"Output swing at {slow} (settled, VDD {res[(ROWS[0][0], slow)]['vdd']:g} V): " + "; ".join(
+        f"{n} {res[(n, slow)]['out_lo'] * 1e3:.1f} mV / {res[(n, slow)]['out_hi']:.3f} V" for n, _ in ROWS) + "."]
+    lines += ["", "Targets for sorl_mux4_1 against the kit combination (typ):"]
+    c0 = corners[0]
+    row = ROWS[0]
+    o, k = res[(row[0], c0)], _combo(row, ext, res, wts, c0)
+    for what, ours_v, kit_v, limit in (("area", ext[row[0]][2], k["area"], 0.40),
+                                       ("delay", max(o["tpd_r"], o["tpd_f"]), k["tpd"], 1.00),
+                                       ("energy", o["energy"], k["energy"], 0.70)):
+        ratio = ours_v / kit_v
+        lines.append(f"- {what}: {ratio:.0%} of the kit (target <= {limit:.0%}): {'met' if ratio <= limit else 'MISSED'}")
+    lines += ["", NOTES]
+    return "\n".join(lines) + "\n"
+
+
+NOTES = """Where we are and why:
+- sorl_cfgbit_1 (7 transistors: cross-coupled pair with 0.30 um pmos, pass write device, two-device
+  pull-down stack; no Metal2) beats sg13g2_dlhq_1 on area, delay, energy and leakage and writes
+  with the same minimum pulse.
+- Area: a bit spans both rows and is ~2.9 um wide (the storage nodes cross the VDD rail on poly, so
+  the write devices sit in a staircase); the muxes put their pmos pass tree in the pmos rows and
+  leave most of the nmos rows under it empty. sorl_mux4_1 lands at ~73 % of the kit combination,
+  not 40 %.
+- Delay and energy: a pmos tree passes a 1 well but a 0 only down to |Vtp|; the half latch
+  (restoring inverter + weak two-device nmos keeper) finishes the fall, so the falling edge is
+  3-4x slower than the kit's static mux, and the restoring inverter conducts while m lingers near
+  its threshold, which with the data source's charge of the tree puts the energy above the kit's.
+  Leakage is 5-10x lower (no select inverters, no clocked latch stages).
+- Next step: a transmission-gate (or complementary nmos/pmos) tree, which needs the nmos rows under
+  the tree and complementary gate lines; the A/m columns would then join their nmos and pmos
+  drains on short Metal2 straps so the inner tracks stay free for the gate pads."""
+
+
+
+if __name__ == "__main__":
+    sys.exit(main())
