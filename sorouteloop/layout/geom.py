@@ -95,6 +95,7 @@ class CellDraw:
 
         Returns the contact centre y values (at least one; the caller guarantees room for one)."""
         a, b = R["Cnt.a"], R["Cnt.b"]
+        y0, y1 = min(y0, y1), max(y0, y1)  # an upper-half column comes mirrored
         n = max(1, int((y1 - y0 + b) / (a + b) + 1e-9))
         span = n * a + (n - 1) * b
         start = (y0 + y1) / 2 - span / 2
