@@ -141,6 +141,15 @@ def write(cell: str, layout_path: Path | None = None, schematic_path: Path | Non
              f"![Pareto fronts]({png.name})", "",
              f"**Post-layout study** (`{study.default_path(cell, 'layout')}`, score version "
              f"{lay.user_attrs.get('score_version', 1)}): {_runs(lay)}.", ""]
+    examples = results.failure_examples(lay)
+    if examples:
+        lines += ["Failure examples: " + "; ".join(f"`{e[:160]}`" for e in examples) + ".", ""]
+    if not results.feasible(lay):
+        done = study.completed(lay, feasible_only=False)
+        if done:
+            t = max(done, key=lambda t: t.user_attrs.get("slow_margin_v", -9))
+            lines += [f"No point holds the slow corner; the best margin is {t.user_attrs['slow_margin_v']:+.3f} V "
+                      f"(trial {t.number}: {results.point(lay, t).params}).", ""]
     base, final = results.baseline(lay), json.loads(lay.user_attrs.get("final", "null"))
     if base:
         lines += [f"Committed point before the run (trial {base.number}): "

@@ -1,51 +1,59 @@
 # Sizing loop speed (`bench/size_speed.py`)
 
 One evaluation = draw (generator + rule table) -> Magic DRC of [tap | cell | tap] and Magic R+C
-extraction (one Magic run) -> three ngspice runs (typ step: energy + settle times; typ toggle:
-one instance driven at f0 x {0.9 .. 1.35} in turn; slow: bit pattern at the bench frequency).
+extraction (one Magic run) -> three ngspice runs with the kit models (typ step: energy + settle
+times; typ toggle: one instance driven at f0 x {0.9 .. 1.35} in turn; slow: bit pattern).
 
-## Per stage, quiet machine (load ~5 on 8 cores, 2026-12-16 02:28-02:33)
+Measured 2026-12-16 04:27-04:30 on the 8-core machine while it was quiet (load 0.8 -> 3):
+`PDK=ihp-sg13g2 .venv/bin/python bench/size_speed.py --cell sorl_drv_1 --n 8 --per-job 12`
+and `--cell sorl_mux4_1 --n 6 --per-job 6`.
 
-From the stage times every trial records (`user_attrs["seconds"]`) in the 400 evaluations of the
-`sorl_drv_1` studies (4 workers), score version 1:
+## Per stage, one core (median of random candidates of the committed search space)
 
-| stage | mean per evaluation |
-|---|---|
-| draw + rule check + GDS | 2 ms |
-| Magic DRC + R/C extraction (one run) | 1.06-1.16 s |
-| ngspice (3 runs) | 1.26-1.39 s |
-| **total** | **2.44 s -> 24.6 post-layout evaluations per core-minute** |
+| stage | sorl_drv_1 | sorl_mux4_1 |
+|---|---|---|
+| draw + rule check + GDS | 1 ms | 5 ms |
+| Magic DRC alone / extraction alone | 777 / 301 ms | 1001 / 389 ms |
+| Magic DRC + extraction, one run (what the loop does) | 747 ms | 950 ms |
+| ngspice step / toggle / slow | 168 / 232 / 145 ms | 645 / 1153 / 416 ms |
+| **one evaluation in the loop's code (wall)** | **1.32 s -> 45.5 per core-minute** | **3.20 s -> 18.8 per core-minute** |
 
-Single evaluations in one process at that time: `sorl_drv_1` 2.25 s (magic 1.10, simulate 1.15);
-`sorl_mux4_1` (its generator as it stood uncommitted, 28 devices + 112 R + 97 C extracted) 4.3 s
-(magic 1.2, simulate 3.1) -> about 14 evaluations per core-minute, above the target of 10.
+Target (>= 10 post-layout evaluations per core-minute for `sorl_mux4_1`): met, 18.8.
+What dominates now: Magic for the drivers (0.75 of 1.32 s, of which ~0.45 s is Magic starting
+and loading the kit tech file), ngspice for the mux (2.2 of 3.2 s, most of it the toggle run).
 
-## Speed-up
+## Speed-up with worker processes (the real loop: SQLite study, ask/tell)
 
-The 4-worker runs completed 92.6 and 93.5 evaluations/min. Against one core at 2.25 s per
-evaluation (26.7/min, an upper bound for one worker) that is **>= 0.87 x linear at 4 workers**.
-Inside the 4-worker runs the per-worker evaluation time (2.44 s) and the throughput agree within
-5 %, so the SQLite ask/tell costs little. 2 workers were not measured on a quiet machine.
+| workers | sorl_drv_1 evals/min | x linear | sorl_mux4_1 evals/min | x linear |
+|---|---|---|---|---|
+| 1 | 42.8 | 1.00 | 28.0 | 1.00 |
+| 2 | 78.7 | **0.92** | 41.2 | 0.73 |
+| 4 | 153.4 | **0.90** | 88.1 | 0.78 |
+
+Throughput from the trials' completion times after the first finished one per worker (worker
+start-up, ~3 s for the spawned interpreter, excluded). The driver rows are the clean measurement
+(12 evaluations per worker). The mux rows use 6 per worker and about half of the mux candidates
+fail the Magic DRC within a second (a generator issue, see reports/size/sorl_mux4_1.md), so their
+cost varies 10x between trials: treat them as indicative. Ask/tell/SQLite overhead per trial:
+0.08 s (1 worker) to 0.26 s (4 workers).
 
 ## What dominated, and what was done
 
-- ngspice, first: the toggle-rate run had one DUT copy per frequency in one deck (10, then 6
-  copies): cost grows with devices x time points, and idle copies count at every point. Now one
-  copy is driven at each frequency in turn, and the maximum time step follows the shortest half
-  period (it was a fixed 10 ps, which forced ~5000 points on the slow mux): mux simulate
-  8.1 s -> 3.1 s.
-- Magic: DRC and R/C extraction share one Magic start and one GDS read (1.73 s -> 1.18 s).
-- ngspice is linked with OpenMP (libgomp): with several workers its threads only spin against
-  each other. Every evaluation sets `OMP_NUM_THREADS=1` (one evaluation = one core).
-- The kit KLayout DRC (20-30 s) and LVS run only on the 3 finalists, not in the loop.
+- ngspice's toggle-rate run first had one DUT copy per frequency in one deck (10, then 6):
+  the cost grows with devices x time points and idle copies count at every point. Now one copy
+  is driven at each frequency in turn, and the largest time step follows the shortest half
+  period (a fixed 10 ps forced ~5000 points on the slow mux): mux simulate 8.1 -> 3.1 s.
+- ngspice is linked with OpenMP (libgomp). On these small circuits its threads cost more than
+  they give, and with several workers (or neighbours) they spin against each other. Every
+  evaluation sets `OMP_NUM_THREADS=1` (driver simulate 1.15 s before, at load ~5; 0.55 s after,
+  quiet: the two effects are not separated).
+- Magic: DRC and R/C extraction share one start and one GDS read (1.73 -> 1.18 s, then 0.75 s).
+- The kit KLayout DRC (20-30 s per structure) and LVS run only on the 3 finalists.
+- Next, if needed: a persistent Magic per worker (saves the ~0.45 s start per evaluation).
 
-## Under load (later the same day)
+## Under load
 
-From about 02:55 the machine ran at load 40-80 (other studies, many OpenMP ngspice runs). Then the
-same driver evaluation took 15 s CPU and ~58 s wall (`size_speed.py --skip-part2`: 1.0 evaluation
-per core-minute wall, 4.0 per CPU-minute), and the studies of `sorl_drv_2`/`sorl_drv_4` ran at
-3.7-3.9 evaluations/min with 4 workers. Those numbers measure the neighbours, not the loop.
-
-Re-run on a quiet machine: `PDK=ihp-sg13g2 .venv/bin/python bench/size_speed.py --cell sorl_drv_1`
-(part 2 times the real loop at 1, 2 and 4 workers from the trials' completion times) and
-`--cell sorl_mux4_1` once the mux is committed.
+Between 02:55 and 04:15 the machine ran at load 40-80 (other engineers' studies, OpenMP ngspice
+runs). A driver evaluation then took ~15 s CPU and ~58 s wall, and the sizing studies ran at
+3-5 evaluations/min with 4 workers; 4 parallel copies of one ngspice deck ran 1.65x slower than
+one even at load ~10. Those numbers measure the neighbours; the table above is the loop.
