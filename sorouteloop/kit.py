@@ -118,4 +118,7 @@ def env() -> dict[str, str]:
     root()
     e = dict(os.environ)
     e["PDK"] = KIT_NAME
+    # ngspice is linked with OpenMP: its threads only fight each other when we already run one
+    # simulation per core
+    e.setdefault("OMP_NUM_THREADS", "1")
     return e
