@@ -39,7 +39,8 @@ def _sweep(net, top, d: Description, corner: str, conv: Conventions, work: Path,
     out_pin = next(p for p, f in d.outputs.items() if f.replace(" ", "") in ("IQ", "IQ0"))
     old, new = (0, 1) if rising else (1, 0)
     rw = sim.ramp_ns(w_slew, conv)
-    lead = max([-(dl - rw / 2 + sim.ramp_ns(ds, conv) / 2) for ds, dl in pairs] + [0.0])
+    # every data ramp must start inside the sweep slot: shift_d = lead + dl + rw/2 - rd/2 >= 0
+    lead = max([sim.ramp_ns(ds, conv) / 2 - rw / 2 - dl for ds, dl in pairs] + [0.0])
     insts = []
     for ds, dl in pairs:
         rd = sim.ramp_ns(ds, conv)
