@@ -149,6 +149,7 @@ MACRO sorl_drv_1
     PORT
       LAYER Metal1 ;
         RECT 0.375 4.23 0.585 7.11 ;
+        RECT 0.4 7.11 0.56 7.145 ;
     END
   END X
   PIN VDD
@@ -159,7 +160,7 @@ MACRO sorl_drv_1
       LAYER Metal1 ;
         RECT 0 3.56 1.44 4 ;
         RECT 0.4 3.085 0.56 3.56 ;
-        RECT 0.91 4 1.07 4.945 ;
+        RECT 0.91 4 1.07 5.285 ;
     END
   END VDD
   PIN VSS
@@ -171,7 +172,7 @@ MACRO sorl_drv_1
         RECT 0 -0.22 1.44 0.22 ;
         RECT 0 7.34 1.44 7.78 ;
         RECT 0.4 0.22 0.56 0.66 ;
-        RECT 0.91 6.715 1.07 7.34 ;
+        RECT 0.91 6.545 1.07 7.34 ;
     END
   END VSS
   OBS
@@ -206,6 +207,7 @@ MACRO sorl_drv_2
     PORT
       LAYER Metal1 ;
         RECT 1.335 4.23 1.58 7.11 ;
+        RECT 1.42 7.11 1.58 7.15 ;
     END
   END X
   PIN VDD
@@ -216,8 +218,8 @@ MACRO sorl_drv_2
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
         RECT 0.4 2.955 0.56 3.56 ;
-        RECT 0.91 4 1.07 4.88 ;
-        RECT 1.93 4 2.09 4.88 ;
+        RECT 0.91 4 1.07 5.22 ;
+        RECT 1.93 4 2.09 5.22 ;
     END
   END VDD
   PIN VSS
@@ -229,8 +231,8 @@ MACRO sorl_drv_2
         RECT 0 -0.22 2.4 0.22 ;
         RECT 0 7.34 2.4 7.78 ;
         RECT 0.4 0.22 0.56 0.79 ;
-        RECT 0.91 6.72 1.07 7.34 ;
-        RECT 1.93 6.72 2.09 7.34 ;
+        RECT 0.91 6.55 1.07 7.34 ;
+        RECT 1.93 6.55 2.09 7.34 ;
     END
   END VSS
   OBS
@@ -268,6 +270,7 @@ MACRO sorl_drv_4
         RECT 1.58 5.76 2.6 5.805 ;
         RECT 1.58 5.805 2.665 6.015 ;
         RECT 1.58 6.015 2.6 6.06 ;
+        RECT 1.42 7.11 1.58 7.115 ;
     END
   END X
   PIN VDD
@@ -277,12 +280,12 @@ MACRO sorl_drv_4
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 3.36 4 ;
-        RECT 1.93 2.37 2.09 3.56 ;
-        RECT 2.95 2.37 3.11 3.56 ;
-        RECT 0.4 2.68 0.56 3.56 ;
-        RECT 1.42 2.68 1.58 3.56 ;
-        RECT 0.91 4 1.07 4.85 ;
-        RECT 1.93 4 2.09 4.85 ;
+        RECT 1.93 2.385 2.09 3.56 ;
+        RECT 2.95 2.385 3.11 3.56 ;
+        RECT 0.4 2.67 0.56 3.56 ;
+        RECT 1.42 2.67 1.58 3.56 ;
+        RECT 0.91 4 1.07 5.175 ;
+        RECT 1.93 4 2.09 5.175 ;
     END
   END VDD
   PIN VSS
@@ -293,24 +296,24 @@ MACRO sorl_drv_4
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
         RECT 0 7.34 3.36 7.78 ;
-        RECT 0.4 0.22 0.56 1.05 ;
-        RECT 1.42 0.22 1.58 1.05 ;
-        RECT 1.93 0.22 2.09 1.05 ;
-        RECT 2.95 0.22 3.11 1.05 ;
-        RECT 0.91 6.68 1.07 7.34 ;
-        RECT 1.93 6.68 2.09 7.34 ;
+        RECT 0.4 0.22 0.56 1.13 ;
+        RECT 1.42 0.22 1.58 1.13 ;
+        RECT 1.93 0.22 2.09 1.045 ;
+        RECT 2.95 0.22 3.11 1.045 ;
+        RECT 0.91 6.515 1.07 7.34 ;
+        RECT 1.93 6.515 2.09 7.34 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.91 0.45 1.07 1.5 ;
-      RECT 2.44 0.45 2.6 1.545 ;
+      RECT 2.44 0.445 2.6 1.545 ;
+      RECT 0.91 0.53 1.07 1.5 ;
       RECT 0.91 1.5 2.165 1.545 ;
       RECT 0.845 1.545 2.165 1.755 ;
       RECT 2.375 1.545 2.665 1.755 ;
       RECT 0.91 1.755 2.165 1.8 ;
-      RECT 2.44 1.755 2.6 3.31 ;
-      RECT 0.91 1.8 1.07 3.28 ;
+      RECT 2.44 1.755 2.6 3.325 ;
+      RECT 0.91 1.8 1.07 3.27 ;
       RECT 0.835 5.76 1.145 6.06 ;
     LAYER Metal2 ;
       RECT 0.89 1.505 1.09 6.055 ;
@@ -407,7 +410,7 @@ MACRO sorl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.165 2.51 4.425 3.33 ;
+        RECT 4.645 2.51 4.905 3.33 ;
     END
   END A0
   PIN A1
@@ -415,7 +418,7 @@ MACRO sorl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.175 2.51 5.385 3.33 ;
+        RECT 5.655 2.51 5.865 3.33 ;
     END
   END A1
   PIN D0
@@ -453,7 +456,7 @@ MACRO sorl_mux2_1
         RECT 0 3.56 6.24 4 ;
         RECT 1.135 3.12 1.295 3.56 ;
         RECT 2.185 4 2.345 4.44 ;
-        RECT 3.395 4 3.555 4.77 ;
+        RECT 3.395 4 3.555 4.94 ;
     END
   END VDD
   PIN VSS
@@ -481,21 +484,21 @@ MACRO sorl_mux2_1
       RECT 1.645 1.02 2.375 1.32 ;
       RECT 3.575 1.02 5.415 1.32 ;
       RECT 3.065 1.5 5.905 1.8 ;
-      RECT 1.645 1.98 4.77 2.28 ;
+      RECT 1.645 1.98 5.25 2.28 ;
       RECT 1.645 2.28 1.805 3.38 ;
-      RECT 4.675 2.62 4.835 2.77 ;
-      RECT 4.605 2.77 4.905 3.07 ;
-      RECT 4.675 3.07 4.835 3.22 ;
+      RECT 5.155 2.62 5.315 2.77 ;
+      RECT 5.085 2.77 5.385 3.07 ;
+      RECT 5.155 3.07 5.315 3.22 ;
       RECT 1.675 4.18 1.835 5.28 ;
-      RECT 2.885 4.51 3.045 5.28 ;
+      RECT 2.885 4.34 3.045 5.28 ;
       RECT 1.315 5.28 1.835 5.58 ;
       RECT 2.885 5.28 3.885 5.58 ;
-      RECT 0.995 6.24 5.165 6.54 ;
+      RECT 0.995 6.24 5.645 6.54 ;
       RECT 0.995 6.54 1.155 7.1 ;
       RECT 1.675 6.54 1.835 7.16 ;
     LAYER Metal2 ;
       RECT 3.885 0.475 4.085 4.785 ;
-      RECT 4.655 1.505 4.855 3.065 ;
+      RECT 5.135 1.505 5.335 3.065 ;
   END
 END sorl_mux2_1
 
@@ -583,7 +586,7 @@ MACRO sorl_mux4_1
         RECT 1.135 3.12 1.295 3.56 ;
         RECT 7.845 3.12 8.005 3.56 ;
         RECT 2.185 4 2.345 4.44 ;
-        RECT 3.395 4 3.555 4.77 ;
+        RECT 3.395 4 3.555 4.94 ;
         RECT 6.795 4 6.955 4.44 ;
     END
   END VDD
@@ -627,8 +630,10 @@ MACRO sorl_mux4_1
       RECT 5.395 3.07 5.555 3.22 ;
       RECT 1.675 4.18 1.835 5.28 ;
       RECT 7.305 4.18 7.465 5.28 ;
+      RECT 2.885 4.34 3.045 5.28 ;
+      RECT 5.395 4.34 5.555 4.49 ;
       RECT 5.325 4.49 5.625 4.79 ;
-      RECT 2.885 4.51 3.045 5.28 ;
+      RECT 5.395 4.79 5.555 4.94 ;
       RECT 1.315 5.28 1.835 5.58 ;
       RECT 2.885 5.28 3.885 5.58 ;
       RECT 5.32 5.28 7.825 5.58 ;
@@ -777,8 +782,8 @@ MACRO sorl_rxta_1
         RECT 0.255 3.045 0.415 3.56 ;
         RECT 6.655 3.045 6.815 3.56 ;
         RECT 1.075 4 1.235 4.515 ;
-        RECT 2.69 4 2.85 5.01 ;
-        RECT 4.22 4 4.38 4.79 ;
+        RECT 2.69 4 2.85 5.52 ;
+        RECT 4.22 4 4.38 5.13 ;
         RECT 5.835 4 5.995 4.515 ;
     END
   END VDD
@@ -793,7 +798,7 @@ MACRO sorl_rxta_1
         RECT 0.255 0.22 0.415 0.66 ;
         RECT 3.455 0.22 3.615 1.16 ;
         RECT 6.655 0.22 6.815 0.66 ;
-        RECT 2.69 6.57 2.85 7.34 ;
+        RECT 2.69 6.4 2.85 7.34 ;
         RECT 4.22 6.8 4.38 7.34 ;
         RECT 1.075 6.9 1.235 7.34 ;
         RECT 5.835 6.9 5.995 7.34 ;
@@ -822,9 +827,9 @@ MACRO sorl_rxta_1
       RECT 2.945 2.04 3.105 3.33 ;
       RECT 3.965 2.04 4.125 3.33 ;
       RECT 4.475 2.04 4.635 3.33 ;
+      RECT 3.71 4.19 3.87 6.785 ;
       RECT 1.895 4.255 2.055 5.76 ;
       RECT 5.015 4.255 5.175 5.76 ;
-      RECT 3.71 4.53 3.87 6.785 ;
       RECT 1 5.76 1.31 6.06 ;
       RECT 1.895 5.76 2.415 6.06 ;
       RECT 2.615 5.76 2.925 6.06 ;
