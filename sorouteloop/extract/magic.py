@@ -77,9 +77,36 @@ def extract(gds: Path, top: str, work: Path, mode: str = "rc") -> Path:
         raise RuntimeError(f"magic found nothing to extract in {top} ({work}/magic.log)")
     text = out.read_text()
     text = re.sub(rf"\b{re.escape(top)}__flat\b", top, text)
-    out.write_text(text)
+    out.write_text(canonical(text))
     (work / "extract.seconds").write_text(f"{time.time() - t0:.2f}\n")
     return out
+
+
+def canonical(text: str) -> str:
+    """Magic writes the same parasitics in a different order (and a capacitor's two nodes either
+    way round) from run to run; ngspice's result then differs in the last digits. Put every R and C
+    card in one order (nodes of a two-terminal element sorted, cards sorted, renumbered) so that one
+    layout gives one netlist and one set of numbers. Device cards keep Magic's order."""
+    lines = re.sub(r"\n\+", " ", text).split("\n")
+    passive = {"R": [], "C": []}
+    keep: list[str | None] = []
+    for line in lines:
+        f = line.split()
+        if len(f) == 4 and f[0][:1] in passive:
+            passive[f[0][0]].append((min(f[1], f[2]), max(f[1], f[2]), f[3]))
+            if not any(x is None for x in keep[-1:]):
+                keep.append(None)  # where the passive cards go
+        else:
+            keep.append(line)
+    body = [f"{k}{i} {a} {b} {v}" for k in ("R", "C") for i, (a, b, v) in enumerate(sorted(passive[k]))]
+    out = []
+    for line in keep:
+        if line is None:
+            out += body
+            body = []
+        else:
+            out.append(line)
+    return "\n".join(out)
 
 
 def subckt_ports(spice: Path | str, name: str) -> list[str]:
