@@ -125,3 +125,22 @@ def test_tiny_end_to_end(tmp_path):
     base = [t for t in st.get_trials() if t.user_attrs.get("baseline")]
     assert base and base[0].values[0] > 0.3        # the committed driver was measured: toggle (GHz)
     assert 40 < base[0].values[1] < 200             # energy per transition (fJ) on the track
+
+
+@pytest.mark.parametrize("values", [
+    {"wp_t": 0.30, "wn_r": 0.30, "wp_r": 0.30, "wn_o": 0.30},    # every range at its low end
+    {"wp_t": 0.59, "wn_r": 0.43, "wp_r": 0.33, "wn_o": 0.37},    # once M1.b (Metal2 landing vs rail)
+    {"wp_t": 0.36, "wn_r": 0.42, "wp_r": 0.88, "wn_o": 0.33},    # once M1.d (narrow tree pin strips)
+])
+def test_mux4_search_space_draws_drc_clean(tmp_path, values):
+    """Every point the mux's ranges accept must draw Magic-DRC clean (swept in
+    reports/size/sorl_mux4_1.md; these are the ends and the points that failed before)."""
+    from sorouteloop.extract import magic
+    from sorouteloop.layout import cells
+    from sorouteloop.signoff import assemble
+    cell = "sorl_mux4_1"
+    space.load(cell, [f"{k}={v}" for k, v in values.items()])  # inside the committed ranges' rules
+    lib, top, _ = assemble.between_taps(cell, cells.draw(cell, **values))
+    gds = tmp_path / f"{top}.gds"
+    lib.write_gds(str(gds))
+    assert magic.drc_count(gds, top, tmp_path / "drc") == 0

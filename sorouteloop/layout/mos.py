@@ -18,7 +18,7 @@ from dataclasses import dataclass
 
 from sorouteloop.layout.geom import Box, CellDraw, box, half_y
 from sorouteloop.layout.template import PLAN, band_box
-from sorouteloop.rules import LIB, R, RuleError, require_grid, require_max, require_min, snap
+from sorouteloop.rules import LIB, R, RuleError, require_grid, require_max, require_min, snap, snap_up
 
 SUPPLY = {"n": "VSS", "p": "VDD"}
 
@@ -189,7 +189,13 @@ def strip_pin(cd: CellDraw, net: str, isl: Island, col: int) -> Box:
     lo = PLAN.n_bot + R["Cnt.c"] if isl.ncols else PLAN.p_top - isl.wp + R["Cnt.c"]
     hi = PLAN.p_top - R["Cnt.c"] if isl.pcols else PLAN.n_bot + isl.wn - R["Cnt.c"]
     a = R["Cnt.a"] / 2
-    b = box(min(t - hw, x - a), half_y(isl.half, lo), max(t + hw, x + a), half_y(isl.half, hi))
+    x0, x1 = min(t - hw, x - a), max(t + hw, x + a)
+    # a narrow one-type finger: lengthen the pin away from the rail to M1.d area (M1.b from the
+    # inner tracks holds up to fingers of WN_INNER / WP_INNER; the mux tree is checked by Magic)
+    h = snap_up(R["M1.d"] / (x1 - x0))
+    if hi - lo < h:
+        lo, hi = (hi - h, hi) if not isl.ncols else (lo, lo + h)
+    b = box(x0, half_y(isl.half, lo), x1, half_y(isl.half, hi))
     return cd.pin(net, "Metal1", b)
 
 

@@ -29,7 +29,7 @@ from sorouteloop.layout.cells.cfgbit import (CUT, L2, LINE_CLEAR, PAD, Y_TN, Y_T
 from sorouteloop.layout.geom import CellDraw, half_y
 from sorouteloop.layout.spec import Spec
 from sorouteloop.layout.template import PLAN, frame, width_for
-from sorouteloop.rules import LIB, R, RuleError, require_min, snap, snap_up
+from sorouteloop.rules import LIB, R, RuleError, snap, snap_up
 
 CP, CG, GG, AE = PLAN.col_pitch, PLAN.col_to_gate, PLAN.gate_to_gate, PLAN.act_end
 
@@ -54,20 +54,23 @@ class MuxParams:
         check_inner("wn_r", self.wn_r, "n")
         check_inner("wp_r", self.wp_r, "p")
         check_inner("wn_o", self.wn_o, "n")
-        # the Metal2 straps land on strips of these devices: Via1 with its M1 endcaps keeps M1.b
-        # from the rail
-        for name, w in (("wp_t", self.wp_t), ("wp_r", self.wp_r), ("wn_o", self.wn_o)):
-            require_min(name, w, "M1.b", VIA_STRIP_MIN)
 
     def schematic_values(self) -> dict:
         return {f.name: getattr(self, f.name) for f in fields(self)}
 
 
-# a Via1 pad (V1.a + 2 V1.c1 long) centred on a finger keeps M1.b from the rail
-VIA_STRIP_MIN = snap(2 * (LIB["rail_w"] / 2 + R["M1.b"] + R["V1.a"] / 2 + R["V1.c1"] - PLAN.n_bot))
-
-
 M1_LANDING = snap_up(math.sqrt(R["M1.d"]))   # a square Metal1 landing of M1.d area
+# the landing's centre nearest a rail that keeps M1.b from it (half coords, from the VSS rail)
+LANDING_Y_MIN = snap_up(PLAN.rail_half + R["M1.b"] + M1_LANDING / 2)
+
+
+def landing_y(kind: str, w: float) -> float:
+    """Where a Metal2 strap lands on a contact strip (half coords): the finger's middle, moved
+    away from the rail on a narrow finger so the landing keeps M1.b (it still overlaps the strip;
+    the inner tracks stay M1.b clear up to WN_INNER / WP_INNER fingers)."""
+    if kind == "n":
+        return max(n_mid(w), LANDING_Y_MIN)
+    return min(p_mid(w), snap(LIB["row_h"] - LANDING_Y_MIN))
 
 
 def m2_join(cd: CellDraw, x: float, ys: list[float]) -> None:
@@ -130,7 +133,7 @@ def draw_restore(cd: CellDraw, v: float, p: MuxParams, m_from: float) -> Restore
     vstrip(cd, 1, o["mb_p"], p_mid(p.wp_r), Y_TP)
     tbar(cd, 1, Y_TP, o["mb_p"] - CUT, o["x_mb"] + m)
     # X: nmos drain (half 0) to pmos drain (half 1) on Metal2
-    m2_join(cd, o["x_out"], [half_y(0, n_mid(p.wn_o)), half_y(1, p_mid(p.wp_r))])
+    m2_join(cd, o["x_out"], [half_y(0, landing_y("n", p.wn_o)), half_y(1, landing_y("p", p.wp_r))])
     return Restore(x_m=o["x_m"], m_bar=m_bar, x_out=o["x_out"], n_right=o["m_k"] + AE,
                    p_left=o["mb_p"] - AE, p_right=o["x_out"] + AE, x_mb=o["x_mb"], isl_p=isl_p)
 
@@ -205,7 +208,7 @@ def draw_mux2(name: str, p: MuxParams = MuxParams()) -> CellDraw:
     pline(cd, g2, half_y(0, y_gate), half_y(1, Y_TN))
     tpad(cd, 1, g2, Y_TN)
     tbar(cd, 1, Y_TN, bit.qn_bar[1], g2 + m)
-    m2_join(cd, x_mid, [half_y(0, p_mid(p.wp_t)), half_y(0, PLAN.band_y)])
+    m2_join(cd, x_mid, [half_y(0, landing_y("p", p.wp_t)), half_y(0, PLAN.band_y)])
     _pins(cd, bit, None, rs, [("A0", tree, 0), ("A1", tree, 2)])
     right = max(rs.n_right, rs.p_right, tree.x_right)
     cd.width = width_for(right + PLAN.edge_act)
@@ -246,7 +249,8 @@ def draw_mux4(name: str, p: MuxParams = MuxParams()) -> CellDraw:
         strap(cd, half, Y_TP, g2 - L2, g3 + L2)
         tpad(cd, half, x_mid, Y_TP)
     # m of both halves down to band 0
-    m2_join(cd, x_mid, [half_y(1, p_mid(p.wp_t)), half_y(0, p_mid(p.wp_t)), half_y(0, PLAN.band_y)])
+    m2_join(cd, x_mid, [half_y(1, landing_y("p", p.wp_t)), half_y(0, landing_y("p", p.wp_t)),
+                         half_y(0, PLAN.band_y)])
     # bit 1, mirrored, right of everything it must clear
     a1 = snap(max(
         t_lo.x_right + LINE_CLEAR + ob["we_w"],                              # its WE line
