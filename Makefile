@@ -68,7 +68,7 @@ study: venv check-tools
 
 # the fabric slice through OpenROAD-flow-scripts, its checks and reports/block.md
 block: venv check-tools
-	$(PY) -m sorouteloop block --report reports/block.md
+	$(PY) -m sorouteloop block --report reports/block.md --jobs $(JOBS)
 
 rules: venv
 	$(PY) -m sorouteloop.rules.make_table

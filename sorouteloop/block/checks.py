@@ -5,8 +5,8 @@
   routing DRC   the detailed router's violation count (metrics of 5_2_route)
   cells         every cell of ours present in the routed result
   kit DRC       run_drc.py --no_density on the merged 6_final.gds
-  kit LVS       run_lvs.py --run_mode=deep against the block's CDL (our hand-written schematics
-                and the kit's CDL as masters)
+  kit LVS       run_lvs.py --run_mode=deep on the merged GDS flattened (tapless cells), against
+                the block's CDL with our hand-written schematics (and the kit's CDL for kit cells)
   gate-level    Icarus on the routed netlist with our Verilog models: configure the slice, pass data
                 through every mux path, shift the configuration chain, pass the quiet track
 """
@@ -108,16 +108,35 @@ def every_cell_present(counts: dict[str, int]) -> str:
     return "ok" if not missing else f"missing from the routed result: {missing}"
 
 
-def block_cdl(p: Paths) -> Path:
-    """CDL of the routed block: OpenROAD's write_cdl with our schematics and the kit's as masters."""
+def block_cdl(p: Paths, counts: dict[str, int]) -> Path:
+    """CDL of the routed block: OpenROAD's write_cdl (top level only, masters for the pin order)
+    followed by the subcircuit of every master it instantiates: our hand-written schematics and,
+    for any kit cell the flow added, the kit's CDL."""
     ours = p.work / "sorouteloop_cells.cdl"
     ours.write_text("\n".join(schematics.render(n) for n in cells.CELLS))
-    out = p.work / f"{slc.TOP}.cdl"
-    openroad(_read_db(p) + f"write_cdl -include_fillers -masters {{{ours} {kit.stdcell('cdl')}}} {out}\n",
+    top = p.work / f"{slc.TOP}.top.cdl"
+    openroad(_read_db(p) + f"write_cdl -include_fillers -masters {{{ours} {kit.stdcell('cdl')}}} {top}\n",
              p.work, "write_cdl")
-    if not out.exists():
+    if not top.exists():
         raise RuntimeError(f"write_cdl wrote nothing ({p.work}/write_cdl.log)")
+    kit_subckts = _subckts(kit.stdcell("cdl").read_text())
+    parts = [top.read_text()]
+    for master in sorted(counts):
+        if master in cells.CELLS:
+            parts.append(schematics.render(master))
+        elif master in kit_subckts:
+            parts.append(kit_subckts[master])
+        else:
+            raise RuntimeError(f"no schematic for master {master} of the routed block")
+    out = p.work / f"{slc.TOP}.cdl"
+    out.write_text("\n".join(parts))
     return out
+
+
+def _subckts(cdl: str) -> dict[str, str]:
+    """{name: text} of every .SUBCKT ... .ENDS block of a CDL file."""
+    return {m.group(1): m.group(0) for m in
+            re.finditer(r"^\.SUBCKT\s+(\S+).*?^\.ENDS.*?$", cdl, re.M | re.S | re.I)}
 
 
 def kit_drc(p: Paths) -> str:
@@ -125,9 +144,35 @@ def kit_drc(p: Paths) -> str:
     return "ok" if r.clean else r.summary()
 
 
-def kit_lvs(p: Paths) -> str:
-    r = lvs.klayout(p.gds, slc.TOP, block_cdl(p).read_text(), p.work / "kit_lvs", run_mode="deep")
+def kit_lvs(p: Paths, counts: dict[str, int]) -> str:
+    r = lvs.klayout(flat_gds(p), slc.TOP, block_cdl(p, counts).read_text(), p.work / "kit_lvs", run_mode="deep")
     return "ok" if r.match else r.summary()
+
+
+def flat_gds(p: Paths) -> Path:
+    """The merged GDS with every cell flattened into the top, for LVS.
+
+    Our cells are tapless: inside one cell the substrate, the NWell and the two VSS rails are not
+    joined (the taps and the power grid beside it join them), so cell by cell they cannot match
+    their schematics. Flat, the whole block is compared transistor by transistor against the
+    block netlist with our schematics expanded (the kit deck's align step flattens the schematic
+    side to match). The cells' own texts are dropped first: only the block's ports name nets."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(p.gds))
+    top = layout.cell(slc.TOP)
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for li in layout.layer_indexes():
+            texts = [s for s in cell.shapes(li).each() if s.is_text()]
+            for s in texts:
+                cell.shapes(li).erase(s)
+    top.flatten(-1, True)
+    out = p.work / "kit_lvs_input" / f"{slc.TOP}_flat.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
 
 
 # --- gate-level simulation of the routed netlist ---------------------------------------------
@@ -135,15 +180,19 @@ def kit_lvs(p: Paths) -> str:
 def golden_vectors() -> list[tuple[dict[str, int], dict[str, int]]]:
     """(inputs, expected outputs) per step: configure through WE0/WE1 pulses, then drive data.
 
-    Expected outputs are written from the slice's intent (slice.py), not from a simulator."""
+    Expected outputs are written from the slice's intent (slice.py), not from a simulator. A
+    configuration bit is unknown (None) until it is first written; an output that depends on an
+    unknown bit is not checked at that step (it is left out of the expected outputs)."""
     steps: list[tuple[dict[str, int], dict[str, int]]] = []
     state = {"FD": [0, 0, 0, 0], "WE0": 0, "WE1": 0, "TIN": [0, 0, 0, 0], "VIC": 0, "AGG": [0, 0]}
-    bits = {"m4": 0, "m2": 0, "q0": 0, "q1": 0}
+    bits: dict[str, int | None] = {"m4": None, "m2": None, "q0": None, "q1": None}
 
     def outputs() -> dict[str, int]:
         t = state["TIN"]
-        return {"TOUT[0]": t[bits["m4"]], "TOUT[1]": t[2] if bits["m2"] else t[1], "CFGQ": bits["q1"],
-                "RXY": state["VIC"], "AOUT[0]": state["AGG"][0], "AOUT[1]": state["AGG"][1]}
+        out = {"TOUT[0]": None if bits["m4"] is None else t[bits["m4"]],
+               "TOUT[1]": None if bits["m2"] is None else (t[2] if bits["m2"] else t[1]),
+               "CFGQ": bits["q1"], "RXY": state["VIC"], "AOUT[0]": state["AGG"][0], "AOUT[1]": state["AGG"][1]}
+        return {k: v for k, v in out.items() if v is not None}
 
     def step(**chg) -> None:
         for k, v in chg.items():
@@ -218,25 +267,31 @@ def gate_level(p: Paths) -> str:
 
 # --- report ---------------------------------------------------------------------------------
 
-def worst_slack(p: Paths, corner: str) -> float:
-    """OpenSTA on the routed netlist with the kit's and our Liberty at one corner (with the
-    routed parasitics when ORFS wrote them)."""
+def timing(p: Paths, corner: str) -> dict[str, float | str]:
+    """OpenSTA on the routed netlist with the kit's and our Liberty at one corner and the routed
+    parasitics (6_final.spef): worst setup slack (ns) against the SDC's virtual clock, and the
+    longest path (start, end, arrival in ns)."""
     from sorouteloop.block.flow import liberty
     spef = p.results / "6_final.spef"
+    if not spef.exists():
+        raise RuntimeError(f"no routed parasitics {spef}")
     script = "\n".join([
         f"read_liberty {kit.stdcell_lib(corner)}", f"read_liberty {liberty(corner)}",
-        f"read_verilog {p.netlist}", f"link_design {slc.TOP}", f"read_sdc {p.sdc}",
-        f"read_spef {spef}" if spef.exists() else "",
-        'puts "WNS [sta::worst_slack_cmd max]"', "exit"]) + "\n"
+        f"read_verilog {p.netlist}", f"link_design {slc.TOP}", f"read_sdc {p.sdc}", f"read_spef {spef}",
+        "report_checks -path_delay max -format full -digits 3", "report_worst_slack -max -digits 3",
+        "exit"]) + "\n"
     path = p.work / f"sta_{corner}.tcl"
     path.write_text(script)
     out = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(path)], capture_output=True, text=True,
                          cwd=p.work).stdout
     (p.work / f"sta_{corner}.log").write_text(out)
-    m = re.search(r"WNS (\S+)", out)
-    if not m:
+    wns = re.search(r"^worst slack max (\S+)", out, re.M)
+    start, end = re.search(r"^Startpoint: (\S+)", out, re.M), re.search(r"^Endpoint: (\S+)", out, re.M)
+    arrival = re.search(r"^\s*(\S+)\s+data arrival time", out, re.M)
+    if not (wns and start and end and arrival):
         raise RuntimeError(f"OpenSTA gave no slack at {corner} ({p.work}/sta_{corner}.log)")
-    return float(m.group(1))
+    return {f"wns_{corner}_ns": float(wns.group(1)),
+            f"critical_path_{corner}": f"{start.group(1)} -> {end.group(1)}, arrival {float(arrival.group(1)):.3f} ns"}
 
 
 def picture(p: Paths, png: Path) -> Path:

@@ -2,9 +2,11 @@
 
 Per cell: CLASS CORE (tap: CORE WELLTAP, fill: CORE SPACER), FOREIGN, ORIGIN, SIZE from the
 prBoundary, SYMMETRY X Y, SITE sorl_dh. A PIN holds the cell's Metal1 pin shapes of its net (net
-from the Metal1 text inside) plus the rest of the drawn Metal1 they touch; OBS holds all other
-drawn Metal1 and all Metal2. Directions come from the cell descriptions; VDD/VSS are INOUT
-POWER/GROUND with SHAPE ABUTMENT, as in the kit's sg13g2_stdcell.lef.
+from the Metal1 text inside) plus all drawn Metal1 and Metal2 connected to them (through Via1);
+OBS holds all other drawn Metal1 and Metal2 (a Metal2 strap of a pin's net written as OBS blocks
+every access to the pin: the router sees another net there). Directions come from the cell
+descriptions; VDD/VSS are INOUT POWER/GROUND with SHAPE ABUTMENT, as in the kit's
+sg13g2_stdcell.lef.
 
     python -m sorouteloop.views.lef [--out lib/sorouteloop.lef]   # regenerate
     python -m sorouteloop.views.lef --check                         # pins vs GDS
@@ -61,6 +63,32 @@ class CellShapes:
     pins: dict[str, kdb.Region]        # net -> pin shapes (Metal1.pin)
     metal: dict[str, kdb.Region]       # layer -> drawn shapes, merged
     labels: dict[str, list[tuple[str, kdb.Point]]]  # layer -> [(text, position)]
+    via1: kdb.Region = None            # drawn Via1 (joins Metal1 and Metal2)
+
+    def connected(self, seed: kdb.Region) -> dict[str, kdb.Region]:
+        """Drawn Metal1 and Metal2 connected to ``seed`` (Metal1) through Via1."""
+        m1, m2 = self.metal["Metal1"], self.metal["Metal2"]
+        via = self.via1 if self.via1 is not None else kdb.Region()
+        net = {"Metal1": m1.interacting(seed), "Metal2": kdb.Region()}
+        while True:
+            m2_net = m2.interacting(via & net["Metal1"])
+            m1_net = m1.interacting(via & m2_net) + net["Metal1"]
+            m1_net = m1.interacting(m1_net)   # whole polygons of m1, each once
+            if m1_net.count() == net["Metal1"].count() and m2_net.count() == net["Metal2"].count():
+                return {"Metal1": m1_net, "Metal2": m2_net}
+            net = {"Metal1": m1_net, "Metal2": m2_net}
+
+    def net_metal(self) -> dict[str, dict[str, kdb.Region]]:
+        """{net: {layer: metal}} for every net named by a Metal1 text."""
+        out = {}
+        for t, p in self.labels["Metal1"]:
+            if t not in out:
+                seeds = kdb.Region()
+                for tt, pp in self.labels["Metal1"]:
+                    if tt == t:
+                        seeds.insert(kdb.Box(pp.x - 1, pp.y - 1, pp.x + 1, pp.y + 1))
+                out[t] = self.connected(seeds)
+        return out
 
 
 def read_gds(gds: Path, top: str) -> CellShapes:
@@ -97,7 +125,8 @@ def read_gds(gds: Path, top: str) -> CellShapes:
         pins.setdefault(nets[0], kdb.Region()).insert(poly)
     return CellShapes(top, layout.dbu, bnd.width() * layout.dbu, bnd.height() * layout.dbu,
                       {n: r.merged() for n, r in pins.items()},
-                      {m: region(m) for m in OBS_METALS}, {m: texts(f"{m}.text") for m in OBS_METALS})
+                      {m: region(m) for m in OBS_METALS}, {m: texts(f"{m}.text") for m in OBS_METALS},
+                      region("Via1"))
 
 
 def _rects(region: kdb.Region, dbu: float) -> list[tuple[float, ...]]:
@@ -127,13 +156,15 @@ def macro(name: str, shapes: CellShapes) -> str:
     lines = [f"MACRO {name}", f"  CLASS {CLASS[spec.kind]} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_num(shapes.width)} BY {_num(shapes.height)} ;", "  SYMMETRY X Y ;",
              f"  SITE {LIB['site_name']} ;"]
-    port_metal = kdb.Region()
+    port_metal = {m: kdb.Region() for m in OBS_METALS}
     for pin in order:
         pin_shapes = shapes.pins[pin]
         if not (pin_shapes - m1).is_empty():
             raise LefError(f"{name}: pin {pin} shape is not covered by drawn {PIN_METAL}")
-        touched = m1.interacting(pin_shapes)
-        port_metal += touched
+        net = shapes.connected(pin_shapes)
+        touched = net[PIN_METAL]
+        for m in OBS_METALS:
+            port_metal[m] += net[m]
         lines += [f"  PIN {pin}", f"    DIRECTION {(desc.direction(pin) if desc else 'inout').upper()} ;"]
         if pin in POWER_USE:
             lines += [f"    USE {POWER_USE[pin]} ;", "    SHAPE ABUTMENT ;"]
@@ -142,8 +173,12 @@ def macro(name: str, shapes: CellShapes) -> str:
         lines += ["    PORT", f"      LAYER {PIN_METAL} ;"]
         rects = _rects(pin_shapes, shapes.dbu) + _rects(touched - pin_shapes, shapes.dbu)
         lines += [f"        RECT {' '.join(_num(v) for v in r)} ;" for r in rects]
+        for m in OBS_METALS:
+            if m != PIN_METAL and not net[m].is_empty():
+                lines.append(f"      LAYER {m} ;")
+                lines += [f"        RECT {' '.join(_num(v) for v in r)} ;" for r in _rects(net[m], shapes.dbu)]
         lines += ["    END", f"  END {pin}"]
-    obs = {m: shapes.metal[m] - (port_metal if m == PIN_METAL else kdb.Region()) for m in OBS_METALS}
+    obs = {m: shapes.metal[m] - port_metal[m] for m in OBS_METALS}
     if any(not r.is_empty() for r in obs.values()):
         lines.append("  OBS")
         for m, r in obs.items():
@@ -205,7 +240,7 @@ def parse_pins(lef_text: str) -> dict[str, dict[str, list[tuple[str, tuple[float
 def check(lef: Path, gds_dir: Path) -> list[str]:
     """Problems where a LEF pin rectangle does not lie on a drawn shape of its net and layer.
 
-    The net of a drawn shape is the text (metal/text) lying on its merged polygon."""
+    The net of a drawn shape: the Metal1 text it is connected to (through Via1 and Metal2)."""
     problems = []
     for name, pins in parse_pins(Path(lef).read_text()).items():
         gds = gds_dir / f"{name}.gds"
@@ -213,6 +248,7 @@ def check(lef: Path, gds_dir: Path) -> list[str]:
             problems.append(f"{name}: no GDS {gds}")
             continue
         shapes = read_gds(gds, name)
+        nets_metal = shapes.net_metal()
         for pin, rects in pins.items():
             if not rects:
                 problems.append(f"{name}.{pin}: no rectangle")
@@ -223,7 +259,7 @@ def check(lef: Path, gds_dir: Path) -> list[str]:
                     continue
                 box = kdb.Region(kdb.Box(*(round(v / shapes.dbu) for v in r)))
                 hosts = drawn.interacting(box)
-                nets = {t for t, p in shapes.labels[layer] for h in hosts.each() if h.inside(p)}
+                nets = {t for t, m in nets_metal.items() if not m[layer].interacting(hosts).is_empty()}
                 if not (box - drawn).is_empty():
                     problems.append(f"{name}.{pin}: {layer} RECT {r} not on drawn {layer}")
                 elif nets != {pin}:
