@@ -7,10 +7,10 @@ from sorouteloop.signoff import run
 
 
 @pytest.fixture(scope="session")
-def reports(tmp_path_factory, jobs):
+def reports(tmp_path_factory, jobs, ci_table):
     root = tmp_path_factory.mktemp("signoff")
     reps = run.run(None, jobs, root)
-    print(run.table(reps))
+    ci_table("sign-off", run.table(reps))
     return {r.cell: r for r in reps}
 
 

@@ -4,14 +4,12 @@ grid, bad input fails clearly without touching the committed files."""
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sorouteloop import kit
 from sorouteloop.layout import cells
 from sorouteloop.views import lef
-from sorouteloop.views.liberty import describe, measure, read, run, sta
-from sorouteloop.views.liberty.kitlib import conventions
+from sorouteloop.views.liberty import describe, resim, run, sta
 from sorouteloop.views.liberty.sim import CharError
 
 CORNERS = run.CORNERS
@@ -135,19 +133,7 @@ def test_opensta_times_every_cell_with_the_kit(corner, tmp_path):
 def test_interior_point_resimulates_within_10_percent(name, tmp_path):
     """One arc per cell, at a (slew, load) point inside a grid cell, on the extracted netlist."""
     _committed_or_skip()
-    corner = "typ"
-    d = describe.describe(name)
-    arc = d.arcs[0]
-    conv = conventions(corner)
-    tables = read.timing_tables(run.lib_path(corner))[(name, arc.pin, arc.related)]
-    idx1, idx2, _ = tables["cell_rise"]
-    slew, load = float(np.sqrt(idx1[2] * idx1[3])), float(np.sqrt(idx2[3] * idx2[4]))
-    net, top = run.extracted(name, tmp_path)
-    got = measure.arc_points(net, top, d, arc, corner, conv, tmp_path / "sim", [(slew, load)])[0]
-    for key, edge, attr in measure.TABLE_KEYS[:4]:
-        table = read.interpolate(tables[key], slew, load)
-        sim = getattr(got[edge], attr)
-        assert sim == pytest.approx(table, rel=0.10), (key, slew, load)
+    assert resim.check(run.lib_path("typ"), name, tmp_path) == []
 
 
 # --- bad input ---------------------------------------------------------------------------------

@@ -3,17 +3,22 @@ check named beside it. A damaged copy that is not caught is a failure of the gat
 
     python -m sorouteloop.signoff.damage          # table: damaged copy, check, caught, time
 
-Classes here (layout damage; the receiver's and the views' classes live with their checks):
+Classes:
   spacing   a Metal1 edge moved to 0.17 um from its neighbour (< M1.b)   -> kit DRC (M1.b)
   contact   the only contact of a node (a gate pad) removed                -> LVS and simulation
   cut       an inner node cut (the Metal2 strap carrying n1)               -> LVS and simulation
-  swap      two input labels swapped on an asymmetric cell                 -> LVS or simulation
+  swap      A0/A1 labels of sorl_mux4_1 swapped                            -> LVS or simulation
   notap     the cell without its taps (floating wells)                     -> LVS
   wellgap   NWell pulled 0.30 um back from the cell edge (gap to the tap)  -> kit DRC
   offgrid   a pin shape moved 0.20 um off its routing track                -> pins-on-tracks check
+  lefpin    a LEF pin rectangle moved 2 um off its shape                   -> LEF-vs-GDS check
+  libdelay  one cell's cell_rise table halved in the committed Liberty     -> re-simulation check
+  rxswap    A_D and A_I swapped at sorl_rxta_1's inputs                    -> the glitch passes to Y
+  rxcont    the adjustment pmos's only contact (to VDD) removed            -> LVS and the glitch passes
 """
 from __future__ import annotations
 
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -87,9 +92,11 @@ def cut_metal2(cd: CellDraw) -> str:
 
 def swap_labels(a: str, b: str) -> Callable[[CellDraw], str]:
     def make(cd: CellDraw) -> str:
+        """Labels and pin records both (the tap-wrapped top repeats the pins from the records)."""
         for lab in cd.cell.labels:
             if lab.text in (a, b):
                 lab.text = b if lab.text == a else a
+        cd.pins[a], cd.pins[b] = cd.pins[b], cd.pins[a]
         return f"labels {a} and {b} swapped"
     return make
 
@@ -180,6 +187,76 @@ def check_pins(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
     return bool(bad), f"off grid: {bad}" if bad else "all pins on tracks"
 
 
+def check_lef_pin(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    """Move one LEF pin rectangle of ``name`` (committed LEF) 2 um; check against fresh GDS."""
+    from sorouteloop.views import lef
+    gds = work / f"{name}.gds"
+    cd.write(gds)
+    text = lef.LEF_FILE.read_text()
+    pin, (_, r) = next((p, rects[0]) for p, rects in lef.parse_pins(text)[name].items() if p not in pins.SUPPLIES)
+    old = "RECT " + " ".join(lef._num(v) for v in r) + " ;"
+    bad = work / "moved.lef"
+    bad.write_text(text.replace(old, "RECT " + " ".join(lef._num(v + 2.0) for v in r) + " ;", 1))
+    before = [p for p in lef.check(lef.LEF_FILE, work) if p.startswith(f"{name}.")]
+    after = [p for p in lef.check(bad, work) if p.startswith(f"{name}.{pin}:")]
+    caught = not before and bool(after)
+    return caught, f"LEF pin {pin} moved 2 um; " + ("; ".join(before + after)[:120] or "not flagged")
+
+
+def check_liberty_delay(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    """Halve every cell_rise value of ``name`` in a copy of the committed typ Liberty."""
+    from sorouteloop.views.liberty import resim, run as librun
+    text = librun.lib_path("typ").read_text()
+    head, rest = text.split(f"cell ({name})", 1)
+    body, tail = rest.split("\n  cell (", 1) if "\n  cell (" in rest else (rest, None)
+
+    def halve(m: re.Match) -> str:
+        return re.sub(r"[-\d.eE]+", lambda v: f"{float(v.group(0)) / 2:.5g}", m.group(0))
+    body = re.sub(r"(cell_rise \(.*?values \()(.*?)(\);)",
+                  lambda m: m.group(1) + re.sub(r'"[^"]*"', halve, m.group(2)) + m.group(3), body, flags=re.S)
+    bad = work / "halved.lib"
+    bad.write_text(head + f"cell ({name})" + body + ("" if tail is None else "\n  cell (" + tail))
+    problems = resim.check(bad, name, work / "resim")
+    return bool(problems), "; ".join(problems)[:140] or "not flagged"
+
+
+def _receiver_glitch(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    """Good and damaged receivers in one crosstalk bench (the sizing score's weak victim driver):
+    caught when the good one rejects the glitch and the damaged one passes it to Y."""
+    from sorouteloop.layout.track import extract_track
+    from sorouteloop.score.glitch import DRIVER, TAP
+    from sorouteloop.simulate.crosstalk import bench, config as C
+    ext = {k: bench.extract_cell(c, name, work / k, alias=k) for k, c in (("good", cells.draw(name)), ("bad", cd))}
+    tap = bench.extract_cell(cells.draw(TAP), TAP, work / "tap")
+    rc = extract_track(C.TRACKS[C.STUDY_LAYER], work / "track")
+    good, bad = bench.run([bench.Copy(k, 0, DRIVER, receiver=ext[k], tap=tap) for k in ("good", "bad")],
+                          rc, "typ", work / "bench")
+    caught = good.reduction >= C.TARGET and bad.glitch_v > 0.5 * bad.vdd
+    return caught, f"glitch at Y: good {good.glitch_v:.2f} V, damaged {bad.glitch_v:.2f} V"
+
+
+def check_lvs_and_glitch(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
+    a, _ = check_lvs(name, cd, work)
+    b, db = _receiver_glitch(name, cd, work)
+    return a and b, f"LVS: {'caught' if a else 'missed'}; {db}"
+
+
+def _rx_swap(cd: CellDraw) -> str:
+    from sorouteloop.simulate.crosstalk import damage as rxd
+    rxd.swapped_inputs(cd, "A_D", "A_I")
+    return "A_D and A_I swapped at the inputs"
+
+
+def _rx_nocont(cd: CellDraw) -> str:
+    from sorouteloop.simulate.crosstalk import damage as rxd
+    rxd.without_supply_contact(cd, cells.params(cd.name))
+    return "adjustment pmos supply contacts removed"
+
+
+def _untouched(why: str) -> Callable[[CellDraw], str]:
+    return lambda cd: why
+
+
 @dataclass(frozen=True)
 class Damage:
     name: str
@@ -200,6 +277,11 @@ DAMAGES = [
     Damage("no taps (floating wells)", "sorl_drv_2", lambda cd: "taps left out", "KLayout LVS", check_lvs_untapped),
     Damage("well gap to the tap", "sorl_drv_1", well_gap, "kit DRC", _drc_rule(None)),
     Damage("pin off the routing grid", "sorl_drv_1", pin_off_grid, "pins on tracks", check_pins),
+    Damage("inputs swapped (A0/A1)", "sorl_mux4_1", swap_labels("A0", "A1"), "LVS or simulation", check_lvs_or_sim),
+    Damage("LEF pin moved off its shape", "sorl_mux2_1", _untouched("layout intact"), "LEF vs GDS", check_lef_pin),
+    Damage("Liberty delay halved", "sorl_drv_2", _untouched("layout intact"), "re-simulation", check_liberty_delay),
+    Damage("receiver A_D/A_I swapped", "sorl_rxta_1", _rx_swap, "glitch passes", _receiver_glitch),
+    Damage("adjustment pmos contact removed", "sorl_rxta_1", _rx_nocont, "LVS + glitch passes", check_lvs_and_glitch),
 ]
 
 
@@ -212,7 +294,7 @@ class Outcome:
 
 
 def run_one(d: Damage, root: Path = BUILD) -> Outcome:
-    work = root / d.name.split(" (")[0].replace(" ", "_")
+    work = root / re.sub(r"\W+", "_", d.name.split(" (")[0])
     work.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     cd = cells.draw(d.cell)
