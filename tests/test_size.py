@@ -144,3 +144,34 @@ def test_mux4_search_space_draws_drc_clean(tmp_path, values):
     gds = tmp_path / f"{top}.gds"
     lib.write_gds(str(gds))
     assert magic.drc_count(gds, top, tmp_path / "drc") == 0
+
+
+def test_mux_load_is_the_track_drivers_input():
+    """The mux bench's receiver is sorl_drv_4's A pin: the stated number follows the Liberty."""
+    import re
+    from sorouteloop.score.load import DRV4_INPUT_FF
+    lib = Path("lib/sorouteloop_typ_1p20V_25C.lib")
+    if not lib.exists():
+        pytest.skip("no typ Liberty in lib/ yet")
+    text = lib.read_text()
+    cell = text[text.index("cell (sorl_drv_4)"):]
+    pin = cell[cell.index("pin (A)"):]
+    cap_ff = 1e3 * float(re.search(r"capacitance : ([0-9.eE+-]+);", pin).group(1))
+    assert abs(cap_ff - DRV4_INPUT_FF) <= 0.1 * cap_ff, f"Liberty says {cap_ff:.2f} fF"
+
+
+def test_resume_refuses_a_changed_bench(tmp_path):
+    db = tmp_path / "b.db"
+    ranges = space.load(CELL, [])
+    study.create(db, CELL, "layout", space.as_json(ranges), {"bench": "{\"load\": \"another\"}"})
+    r = _size(CELL, "--study", str(db), "--resume", "--no-write")
+    assert r.returncode == 2 and "bench" in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
+
+
+def test_receiver_scores_glitch_reduction(tmp_path):
+    """sorl_rxta_1's fourth objective comes from score/glitch.py with the candidate's netlist."""
+    from sorouteloop.size.evaluate import evaluate, objectives
+    assert list(objectives("sorl_rxta_1"))[-1] == "glitch_reduction"
+    ev = evaluate("sorl_rxta_1", {}, tmp_path / "rx", "layout")
+    assert 0.5 < ev.values["glitch_reduction"] <= 1.0
+    assert ev.values["toggle_ghz"] > 1.0 and ev.slow_margin_v >= 0

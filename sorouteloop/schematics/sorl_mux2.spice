@@ -15,6 +15,6 @@ MRN mb m VSS VSS sg13_lv_nmos w=${wn_r}u l=${l}u ng=1 m=1
 MRP mb m VDD VDD sg13_lv_pmos w=${wp_r}u l=${l}u ng=1 m=1
 MK1 m mb k VSS sg13_lv_nmos w=${wn_r}u l=${l}u ng=1 m=1
 MK2 k mb VSS VSS sg13_lv_nmos w=${wn_r}u l=${l}u ng=1 m=1
-MON X mb VSS VSS sg13_lv_nmos w=${wn_o}u l=${l}u ng=1 m=1
+MON X mb VSS VSS sg13_lv_nmos w=${wn_o_total}u l=${l}u ng=1 m=1
 MOP X mb VDD VDD sg13_lv_pmos w=${wp_r}u l=${l}u ng=1 m=1
 .ENDS $cell

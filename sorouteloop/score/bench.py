@@ -8,9 +8,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from sorouteloop.layout.spec import CellError
-from sorouteloop.score.load import LOCAL, TRACK, TrackLoad
+from sorouteloop.score.load import LOCAL, TO_DRIVER, TRACK, TrackLoad
 
 SUPPLIES = ("VDD", "VSS")
+SLOW_SAMPLE = 0.98      # the slow pattern is checked at this fraction of each half period
 
 
 @dataclass(frozen=True)
@@ -49,14 +50,26 @@ def _driver() -> Bench:
     return Bench("A", "X", slow_ghz=0.4)
 
 
+def signoff_slow_ghz(cell: str) -> float:
+    """The slow-pattern frequency whose samples (SLOW_SAMPLE of a half period after each edge)
+    fall when the cell's sign-off stimulus samples (sample_at of its period): a sized point must
+    survive the sign-off, so the loop's slow constraint may not be weaker than it."""
+    from sorouteloop.simulate.stimuli import for_cell as stimulus
+    s = stimulus(cell)
+    return round(SLOW_SAMPLE * 0.5 / (s.period_ns * s.sample_at), 4)
+
+
 def _mux4() -> Bench:
-    """Toggle A0 with the configuration selecting it: D0 = D1 = 0 written through WE (a pulse).
-    Provisional until the mux lands with its stimulus: bit k from Dk while WE is high (mux.py:
-    {bit1, bit0} = k selects A<k>); X = A<k>. At the committed sizes the mux holds the slow
-    pattern at 50 MHz but not at 200 MHz on the track: the sizing has to find that."""
+    """Toggle A0 with the configuration selecting it: D0 = D1 = 0 written through WE (a pulse;
+    bit k from Dk while WE is high, mux.py: {bit1, bit0} = k selects A<k>); X = A<k>.
+    Load: what X drives in the fabric, a local wire into sorl_drv_4 (load.TO_DRIVER), not a
+    200 um track: the track is the driver's job (reports/size/sorl_mux4_1.md has the track
+    numbers and why). Slow corner: sign-off's timing (1.8 ns after an edge, 0.272 GHz); the
+    0.2 GHz pattern stated first let through points that then failed sign-off at slow."""
     quiet = {"A1": 0, "A2": 0, "A3": 0}
-    return Bench("A0", "X", static=quiet,
-                 setup=[{"D0": 0, "D1": 0, "WE": 0}, {"WE": 1}, {"WE": 0}], slow_ghz=0.2)
+    return Bench("A0", "X", static=quiet, load=TO_DRIVER,
+                 setup=[{"D0": 0, "D1": 0, "WE": 0}, {"WE": 1}, {"WE": 0}],
+                 slow_ghz=signoff_slow_ghz("sorl_mux4_1"))
 
 
 def _rxta() -> Bench:

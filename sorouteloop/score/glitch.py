@@ -31,9 +31,11 @@ class GlitchScore:
 
 
 def score(params: dict | None = None, corner: str = "typ", work: Path = Path("build/score/glitch"),
-          driver: float = DRIVER) -> GlitchScore:
+          driver: float = DRIVER, receiver: bench.Cell | None = None) -> GlitchScore:
+    """``receiver``: a netlist of the receiver already made (the sizing loop's extraction, or its
+    schematic in schematic mode) instead of drawing and extracting ``params`` here."""
     work = Path(work)
-    rx = bench.extract_cell(cells.draw(RX, **(params or {})), RX, work / "rx", alias="trial")
+    rx = receiver or bench.extract_cell(cells.draw(RX, **(params or {})), RX, work / "rx", alias="trial")
     tap = bench.extract_cell(cells.draw(TAP), TAP, work / "tap")
     rc = extract_track(C.TRACKS[C.STUDY_LAYER], work / "track")
     m = bench.run([bench.Copy("s", 0, driver, receiver=rx, tap=tap)], rc, corner, work / corner)[0]

@@ -58,5 +58,12 @@ class TrackLoad:
         return lines
 
 
-TRACK = TrackLoad()                        # what drivers and muxes drive
+# Input capacitance of sorl_drv_4's A pin: lib/sorouteloop_typ_1p20V_25C.lib (8.09 fF, from the
+# extracted cell, Liberty of e72e34d); tests/test_size.py checks it against the current Liberty.
+DRV4_INPUT_FF = 8.1
+
+TRACK = TrackLoad()                        # what the track drivers sorl_drv_* drive
 LOCAL = TrackLoad(length_um=20.0)          # a receiver's output: a short local wire and one gate
+# a routing mux's output: a short local wire into the track driver that drives the track (the
+# fabric never lets a mux drive a track itself: block/slice.py, mux4 -> sorl_drv_4 -> TOUT)
+TO_DRIVER = TrackLoad(length_um=20.0, receiver_ff=DRV4_INPUT_FF)

@@ -23,7 +23,7 @@ import numpy as np
 
 from sorouteloop.extract.magic import subckt_ports
 from sorouteloop.rules import LIB
-from sorouteloop.score.bench import Bench
+from sorouteloop.score.bench import SLOW_SAMPLE, Bench
 from sorouteloop.simulate import ngspice
 
 TOL = LIB["swing_tolerance"]
@@ -217,7 +217,7 @@ def slow_run(netlist: Path, top: str, b: Bench, work: Path) -> float:
     d = _read(work, ["out"])
     worst = math.inf
     for k, bit in enumerate(SLOW_PATTERN):
-        v = float(np.interp(t0 + (k + 0.98) * half, d["time"], d["out"]))
+        v = float(np.interp(t0 + (k + SLOW_SAMPLE) * half, d["time"], d["out"]))
         want = bit ^ int(b.inverting)
         worst = min(worst, v - c.vdd * (1 - TOL) if want else c.vdd * TOL - v)
     return worst

@@ -67,6 +67,7 @@ def check_cell(name: str, root: Path = BUILD / "signoff") -> CellReport:
     try:
         with _Timer(rep, "gds"):
             cd = cells.draw(name)
+            (BUILD / "gds").mkdir(parents=True, exist_ok=True)  # also when called alone (size write-back)
             cd.write(BUILD / "gds" / f"{name}.gds")
             lib, top, _ = assemble.between_taps(name, cd)
             gds = work / f"{top}.gds"

@@ -36,17 +36,15 @@ def objectives(cell: str) -> dict[str, str]:
 
 
 def glitch_reduction(net: Path, top: str, work: Path) -> float:
-    """Adapter to the crosstalk study's score (score/glitch.py, theirs): the fraction by which the
-    cell reduces the glitch on the coupled track, from its netlist."""
+    """The crosstalk study's glitch score (score/glitch.py) with this candidate's netlist as the
+    receiver: the fraction of VDD by which the receiver keeps the coupled track's glitch off its
+    output (1 - glitch / VDD), typ corner."""
+    from sorouteloop.extract.magic import subckt_ports
+    from sorouteloop.score import glitch
+    from sorouteloop.simulate.crosstalk.bench import Cell, device_area_um2
     try:
-        from sorouteloop.score import glitch
-    except ImportError:
-        raise CandidateError("glitch", "score/glitch.py (crosstalk study) is not there yet") from None
-    fn = getattr(glitch, "reduction", None)
-    if fn is None:
-        raise CandidateError("glitch", "score/glitch.py has no reduction(netlist, top, work) yet")
-    try:
-        return float(fn(net, top, work))
+        rx = Cell(top, subckt_ports(net, top), Path(net).resolve(), device_area_um2(Path(net).read_text()))
+        return float(glitch.score(corner="typ", work=work, receiver=rx).reduction)
     except (SimError, RuntimeError, ValueError) as exc:
         raise CandidateError("glitch", str(exc)) from None
 

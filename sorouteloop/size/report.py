@@ -56,7 +56,7 @@ def plot(cell: str, studies: dict[str, optuna.Study], out: Path) -> Path:
             c = json.loads(chosen)
             ax.scatter([c["values"]["toggle_ghz"]], [c["values"]["energy_fj"]], marker="*", s=160, c="red",
                        label="chosen")
-        ax.set_xlabel(f"toggle rate (GHz), typ, {for_cell(cell).load.length_um:g} um track")
+        ax.set_xlabel(f"toggle rate (GHz), typ, {for_cell(cell).load.length_um:g} um Metal2 load")
         ax.set_ylabel("energy per transition (fJ), typ")
         ax.set_title(f"{cell}: {mode}")
         ax.grid(alpha=0.3)
@@ -136,7 +136,7 @@ def write(cell: str, layout_path: Path | None = None, schematic_path: Path | Non
     lines = [f"# Sizing of {cell}", "",
              f"Scores (typ): toggle rate, energy per transition, area; slow corner ({b.slow_ghz:g} GHz pattern) "
              f"as a constraint. Load: {b.load.describe()}. Input ramp {b.slew_ps:g} ps. "
-             f"The track alone takes C·V²/2 = {_load_energy_fj(b):.1f} fJ of each transition's energy. "
+             f"The load alone takes C·V²/2 = {_load_energy_fj(b):.1f} fJ of each transition's energy. "
              f"Search space: `{lay.user_attrs['space']}`.", "",
              f"![Pareto fronts]({png.name})", "",
              f"**Post-layout study** (`{study.default_path(cell, 'layout')}`, score version "

@@ -47,15 +47,18 @@ def parse(argv: list[str] | None) -> argparse.Namespace:
 
 def open_study(a: argparse.Namespace, ranges: dict, path: Path):
     sj = space.as_json(ranges)
+    bj = json.dumps(asdict(bench.for_cell(a.cell)), default=str)
     if a.resume:
         st = study.open_existing(path, a.cell, a.mode, sj)
+        if st.user_attrs.get("bench", bj) != bj:
+            raise study.StudyError(f"the score bench of {a.cell} (load, slow corner) differs from the one "
+                                   f"study {path} began with; start a new study with --study PATH")
         lk = study.lock(path)
         n = study.requeue_interrupted(st)
         if n and not a.quiet:
             print(f"resume: {n} interrupted evaluation(s) queued again", flush=True)
         return st, lk
-    st = study.create(path, a.cell, a.mode, sj,
-                      {"bench": json.dumps(asdict(bench.for_cell(a.cell)), default=str)})
+    st = study.create(path, a.cell, a.mode, sj, {"bench": bj})
     lk = study.lock(path)
     st.enqueue_trial(space.committed(a.cell, ranges), user_attrs={"baseline": True})
     return st, lk

@@ -43,7 +43,8 @@ class MuxParams:
     wp_t: float = 0.90    # pass pmos of the tree (every device)
     wn_r: float = 0.30    # restoring inverter nmos and each keeper device (one island)
     wp_r: float = 0.90    # pmos of the restoring and the output inverter (one island)
-    wn_o: float = 0.48    # output inverter nmos
+    wn_o: float = 0.48    # output inverter nmos, per finger
+    nf_o: int = 1         # output nmos fingers: 2 = [VSS X VSS] (the inner track caps a finger)
 
     def bit(self) -> CfgBitParams:
         return CfgBitParams(wn_st=self.wn_st, wp_st=self.wp_st, wn_w=self.wn_w, wn_s=self.wn_s)
@@ -54,9 +55,12 @@ class MuxParams:
         check_inner("wn_r", self.wn_r, "n")
         check_inner("wp_r", self.wp_r, "p")
         check_inner("wn_o", self.wn_o, "n")
+        if self.nf_o not in (1, 2):
+            raise RuleError(f"nf_o={self.nf_o}: the output nmos has 1 or 2 fingers in the template")
 
     def schematic_values(self) -> dict:
-        return {f.name: getattr(self, f.name) for f in fields(self)}
+        return {**{f.name: getattr(self, f.name) for f in fields(self)},
+                "wn_o_total": snap(self.nf_o * self.wn_o)}   # parallel fingers: one device of total W
 
 
 M1_LANDING = snap_up(math.sqrt(R["M1.d"]))   # a square Metal1 landing of M1.d area
@@ -97,22 +101,26 @@ class Restore:
     isl_p: mos.Island
 
 
-def restore_offsets() -> dict:
-    return dict(x_m=-CG, x_mb=CG, x_out=CP, mb_n=2 * CP, g_i1=2 * CP + CG,
-                k2=snap(3 * CP + CG), k1=snap(3 * CP + CG + GG), m_k=snap(3 * CP + 2 * CG + GG),
-                mb_p=-CP)
+def restore_offsets(nf_o: int = 1) -> dict:
+    s = (nf_o - 1) * CP             # a second output finger pushes the restoring nmos right
+    return dict(x_m=-CG, x_mb=CG, x_out=CP, g_o2=snap(CP + CG), mb_n=snap(2 * CP + s),
+                g_i1=snap(2 * CP + CG + s), k2=snap(3 * CP + CG + s), k1=snap(3 * CP + CG + GG + s),
+                m_k=snap(3 * CP + 2 * CG + GG + s), mb_p=-CP)
 
 
 def draw_restore(cd: CellDraw, v: float, p: MuxParams, m_from: float) -> Restore:
     """Half latch and output inverter around column v (the output nmos's VSS column).
 
-    half 0 nmos: [VSS X] (output, gate x_mb) | [mb VSS . m_k] (restoring nmos, keeper stack)
+    half 0 nmos: [VSS X (VSS)] (output, gates x_mb (and g_o2, strapped on T_n)) |
+                 [mb VSS . m_k] (restoring nmos, keeper stack)
     half 1 pmos: [mb VDD X] (restoring pmos on x_m, output pmos on x_mb)
     m arrives on band 0 (from x = m_from), mb runs on T_n (half 0) and T_p (half 1) and crosses
     the rail on the x_mb line, which also gates the keeper (poly strap on T_n)."""
-    o = {k: snap(v + d) for k, d in restore_offsets().items()}
+    o = {k: snap(v + d) for k, d in restore_offsets(p.nf_o).items()}
     m = pad_m1_half()
-    mos.island(cd, 0, v, ["VSS", "X"], None, ["mb"], wn=p.wn_o)
+    mos.island(cd, 0, v, ["VSS", "X", "VSS"][:p.nf_o + 1], None, ["mb"] * p.nf_o, wn=p.wn_o)
+    if p.nf_o == 2:
+        strap(cd, 0, Y_TN, o["x_mb"], o["g_o2"] + L2)
     mos.island(cd, 0, o["mb_n"], ["mb", "VSS", None, "m"], None, ["m", "mb", "mb"], wn=p.wn_r)
     isl_p = mos.island(cd, 1, o["mb_p"], None, ["mb", "VDD", "X"], ["m", "mb"], wp=p.wp_r)
     # m: x_m line from the pmos down to a pad on band 0; restoring nmos gate pad; keeper drain
@@ -194,7 +202,7 @@ def draw_mux2(name: str, p: MuxParams = MuxParams()) -> CellDraw:
     # A0's Via1 pad on Metal2 keeps Mn.b from the X strap of the restore
     m2_clear = snap(R["V1.a"] / 2 + R["M2.c"] + R["Mn.b"] + R["Mn.a"] / 2)
     t0 = _first_fit(t0, [0.0, 2 * CP], [(-PIN_REACH, PIN_REACH_NEAR), (-PIN_REACH_NEAR, PIN_REACH)],
-                    track_min=v + restore_offsets()["x_out"] + m2_clear)
+                    track_min=v + restore_offsets(p.nf_o)["x_out"] + m2_clear)
     x_mid = snap(t0 + CP)
     rs = draw_restore(cd, v, p, m_from=x_mid)
     tree = mos.island(cd, 0, t0, None, ["A0", "m", "A1"], ["Q0", "QN0"], wp=p.wp_t, band_reach=False)
