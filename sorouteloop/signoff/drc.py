@@ -1,6 +1,8 @@
 """Kit DRC sign-off: the kit's run_drc.py (full deck, --no_density) and a count from its report."""
 from __future__ import annotations
 
+import os
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +11,23 @@ from sorouteloop import kit
 
 
 CRASH_RETRIES = 2
+HANG_S = 600    # a small structure takes 12-60 s; a KLayout worker that spins past this has hung
+
+
+def _run_killable(cmd: list[str]) -> str:
+    """Run the kit runner in its own process group; a run past HANG_S (KLayout's threaded deck
+    has been seen to livelock under load, spinning every core) is killed with its children and
+    counts as a crash."""
+    proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            env=kit.env(), start_new_session=True)
+    try:
+        return proc.communicate(timeout=HANG_S)[0]
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        return proc.communicate()[0] + f"\nTraceback: killed after {HANG_S} s (hung)\n"
+    except BaseException:  # stopped (Ctrl-C, SIGTERM): take the runner's children along
+        os.killpg(proc.pid, signal.SIGKILL)
+        raise
 
 
 @dataclass
@@ -54,8 +73,7 @@ def run(gds: Path, top: str, run_dir: Path, mode: str = "full") -> DrcResult:
     for attempt in range(1, CRASH_RETRIES + 2):
         for old in run_dir.glob("*.lyrdb"):  # a stale report must never count
             old.unlink()
-        proc = subprocess.run(cmd, capture_output=True, text=True, env=kit.env())
-        log = proc.stdout + proc.stderr
+        log = _run_killable(cmd)
         (run_dir / "run_drc.log").write_text(log)
         crashed = "Traceback" in log
         reports = sorted(run_dir.glob(f"*_{top}_{mode}.lyrdb"))

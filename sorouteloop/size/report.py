@@ -184,6 +184,9 @@ def write(cell: str, layout_path: Path | None = None, schematic_path: Path | Non
                           f"{_pct(rec['layout'], lb.values)}."]
             lines += [""]
         lines += ["Schematic front:", ""] + _table(results.front(results.feasible(sch)), 6) + [""]
+    notes = out_dir / f"{cell}.notes.md"     # hand-written findings, kept across report runs
+    if notes.exists():
+        lines += [notes.read_text().rstrip(), ""]
     out = out_dir / f"{cell}.md"
     out.write_text("\n".join(lines) + "\n")
     return out
