@@ -1,24 +1,100 @@
 # Sizing of sorl_mux4_1
 
-Scores (typ): toggle rate, energy per transition, area; slow corner (0.2 GHz pattern) as a constraint. Load: 200 um Metal2 track (w 0.2, s 0.21 um, 2 quiet neighbours): 88 ohm, 107 fF + 2 fF receiver. Input ramp 30 ps. The track alone takes C·V²/2 = 78.7 fJ of each transition's energy. Search space: `{"wn_o": [0.33, 0.48, 0.01], "wn_r": [0.3, 0.48, 0.01], "wp_r": [0.33, 0.96, 0.01], "wp_t": [0.33, 0.96, 0.01]}`.
+Scores (typ): toggle rate, energy per transition, area; slow corner (0.2722 GHz pattern) as a constraint. Load: 20 um Metal2 track (w 0.2, s 0.21 um, 2 quiet neighbours): 9 ohm, 11 fF + 8.1 fF receiver. Input ramp 30 ps. The load alone takes C·V²/2 = 13.6 fJ of each transition's energy. Search space: `{"nf_o": [2, 2, 1], "wn_o": [0.3, 0.48, 0.01], "wn_r": [0.3, 0.48, 0.01], "wp_r": [0.3, 0.96, 0.01], "wp_t": [0.3, 0.96, 0.01]}`.
 
 ![Pareto fronts](sorl_mux4_1_pareto.png)
 
-**Post-layout study** (`build/size/sorl_mux4_1.db`, score version 2): 60 evaluations (23 failed: {'drc': 13, 'simulate': 10}; 37 break the slow corner; 0 interrupted by a stop and run again), 1 run(s), 1.6 min wall, 9.4 evaluations per worker-minute (machine load average 14 on 8 cores).
+**Post-layout study** (`build/size/sorl_mux4_1.db`, score version 2): 100 evaluations (15 failed: {'simulate': 15}; 82 break the slow corner; 0 interrupted by a stop and run again), 2 run(s), 3.1 min wall, 10.8 evaluations per worker-minute (machine load average 9 on 8 cores).
 
-Failure examples: `#1 drc: Magic DRC: 6 error tile(s) on sorl_mux4_1_tapped`; `#6 drc: Magic DRC: 2 error tile(s) on sorl_mux4_1_tapped`; `#8 simulate: output does not settle within 4 ns of an input edge (typ)`.
+Failure examples: `#1 simulate: output does not settle within 4 ns of an input edge (typ)`.
 
-No point holds the slow corner; the best margin is -0.227 V (trial 0: {'wp_t': 0.96, 'wn_r': 0.3, 'wp_r': 0.96, 'wn_o': 0.48}).
+Committed point before the run (trial 0): toggle_ghz 0.5767, energy_fj 23.91, area_um2 76.2; slow margin +0.022 V.
 
-Committed point before the run (trial 0): toggle_ghz 0.3499, energy_fj 87.72, area_um2 72.58; slow margin -0.227 V.
+Finalists through the kit DRC (between taps and in the abutment array) and KLayout + Netgen LVS: #88 clean; #0 clean.
+
+Chosen: trial 88: toggle_ghz 0.5763, energy_fj 23.69, area_um2 76.2. Parameters changed: wn_o 0.48 -> 0.44, wp_t 0.96 -> 0.95. Against the committed point: toggle_ghz -0.1 %, energy_fj -0.9 %, area_um2 +0.0 %.
+Write-back: written and signed off.
 
 Pareto front (feasible, post-layout):
 
-(no feasible point)
+| trial | toggle_ghz (GHz) | energy_fj (fJ) | area_um2 (um²) | slow margin (V) | nf_o | wn_o | wn_r | wp_r | wp_t |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.5767 | 23.91 | 76.2 | +0.022 | 2 | 0.48 | 0.3 | 0.96 | 0.96 |
+| 88 | 0.5763 | 23.69 | 76.2 | +0.007 | 2 | 0.44 | 0.3 | 0.96 | 0.95 |
 
-**Schematic-only study** (same loop, hand-written schematic, no parasitics): 60 evaluations (28 failed: {'drc': 16, 'simulate': 12}; 32 break the slow corner; 0 interrupted by a stop and run again), 1 run(s), 4.8 min wall, 3.1 evaluations per worker-minute (machine load average 17 on 8 cores).
+**Schematic-only study** (same loop, hand-written schematic, no parasitics): 100 evaluations (19 failed: {'simulate': 19}; 11 break the slow corner; 0 interrupted by a stop and run again), 1 run(s), 2.4 min wall, 13.7 evaluations per worker-minute (machine load average 9 on 8 cores).
+
+Schematic optimum (trial 62) predicts toggle_ghz 0.6925, energy_fj 20.21, area_um2 76.2.
+Laid out and extracted it gives toggle_ghz 0.5647, energy_fj 22.75, area_um2 76.2 (slow margin -0.090 V): toggle_ghz -18.5 %, energy_fj +12.5 %, area_um2 +0.0 % from what the schematic promised.
+Post-layout optimum (trial 88): toggle_ghz 0.5763, energy_fj 23.69, area_um2 76.2. Parameters, schematic -> post-layout optimum: wn_o 0.3 -> 0.44, wp_r 0.91 -> 0.96, wp_t 0.96 -> 0.95.
+Scores of the post-layout optimum against the schematic optimum laid out: toggle_ghz +2.1 %, energy_fj +4.2 %, area_um2 +0.0 %.
 
 Schematic front:
 
-(no feasible point)
+| trial | toggle_ghz (GHz) | energy_fj (fJ) | area_um2 (um²) | slow margin (V) | nf_o | wn_o | wn_r | wp_r | wp_t |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.7064 | 21.4 | 76.2 | +0.108 | 2 | 0.48 | 0.3 | 0.96 | 0.96 |
+| 84 | 0.6958 | 21.34 | 76.2 | +0.108 | 2 | 0.44 | 0.32 | 0.96 | 0.96 |
+| 65 | 0.6955 | 20.39 | 76.2 | +0.108 | 2 | 0.32 | 0.3 | 0.93 | 0.95 |
+| 68 | 0.6939 | 20.28 | 76.2 | +0.108 | 2 | 0.3 | 0.3 | 0.93 | 0.95 |
+| 62 | 0.6925 | 20.21 | 76.2 | +0.108 | 2 | 0.3 | 0.3 | 0.91 | 0.96 |
+| 83 | 0.6722 | 19.97 | 76.2 | +0.108 | 2 | 0.31 | 0.3 | 0.81 | 0.94 |
+
+(10 more front points in the study)
+
+## How the mux got to a feasible study (hand-written, 2026-12-16)
+
+**Generator DRC (fixed in the drawing).** Before: 13 of 60 candidates inside the rule-checked ranges
+failed Magic DRC, and a schematic-study point failed the kit DRC on M1.b. There were two causes:
+(1) M1.b: the square Metal1 landing (M1.d area, 0.30 um) under each Metal2 strap sat at the middle
+of its finger, so on a finger narrower than 0.34 um it came within 0.175 um of the rail. The old
+range check (`VIA_STRIP_MIN`) only looked at the Via1 endcaps, not at the landing. Now the
+landing moves away from the rail on narrow fingers (`mux.landing_y`), and the check has been
+removed. (2) M1.d: a pin strip on a narrow pmos-only tree finger (wp_t < ~0.52) was smaller than
+0.09 um². It is now lengthened away from the rail to M1.d area (`mos.strip_pin`). The committed
+drawings of every other cell are unchanged (polygon hashes compared). After the fix, about 1000 mux4
+points (random, corners and 1-D sweeps of the whole range, nf_o 1 and 2) and 120 mux2 points are
+Magic-clean. Kit DRC and both LVS runs are clean on the range ends and on the point that failed
+before. `tests/test_size.py::test_mux4_search_space_draws_drc_clean` covers them.
+
+**What the mux drives.** The old bench loaded X with a 200 um Metal2 track (109 fF). In the
+fabric a mux never drives a track: `block/slice.py` wires mux4 -> `sorl_drv_4` -> TOUT (and mux2
+-> `sorl_drv_2`). Driving the track is the track driver's job. So the mux's stated load is now
+what X actually sees: a 20 um local Metal2 wire plus the A pin of `sorl_drv_4` (8.1 fF, from the
+typ Liberty; a test checks the number against it) = 19 fF (`load.TO_DRIVER`). With the track
+load, the committed mux made 0.350 GHz and missed the slow pattern by 0.227 V. The schematic said
+it would need wn_o ~0.96 um (margin +0.097 V) to carry a track alone.
+
+**The slow-corner constraint.** At the fabric load the 0.2 GHz pattern was easy: 54 of 80
+post-layout points held it. But the loop then chose wn_o 0.34 (trial 74), which **failed the
+sign-off at slow** (X 0.114 V against a limit of 0.108 V, 1.8 ns after an edge, 10 fF).
+`finalize.write_back` restored the file, as designed. The 0.2 GHz pattern samples 2.45 ns after an
+edge, so it was weaker than the sign-off the point has to pass. The slow pattern now samples
+exactly when sign-off does (`bench.signoff_slow_ghz`: 0.2722 GHz). This makes the constraint
+stricter, not looser.
+
+**Is the wn_o <= 0.48 cap real?** Yes, for one finger: the mb inner-track bar (T_n) runs over the
+X column, so a wider nmos finger's contact strip would break M1.b. It mattered: at the sign-off
+timing, the best one-finger point of 80 post-layout evaluations (every width at its cap, the
+committed sizes) misses by 0.022 V. The schematic says +0.108 V, because the fall through the
+pmos tree, the keeper and the output nmos is slower with parasitics. An experiment: the extracted
+netlist with only the output nmos widened to 0.72 / 0.96 um gives +0.070 / +0.086 V. So the output
+stage may now take **two fingers** (`nf_o = 2`: [VSS X VSS], the second gate strapped to mb in
+poly on T_n). It costs one site (9.60 -> 10.08 um, 72.6 -> 76.2 um²). In a first study over nf_o
+1..2, TPE stayed on one finger (100 evaluations, 9 with two, none feasible). The committed search
+range therefore fixes nf_o = 2 (`ranges.json`).
+
+**Result.** 100 post-layout and 100 schematic evaluations. Only three points hold the slow corner
+post-layout (the committed widths with two fingers, and two neighbours). The feasible region is a
+sliver at the generator's caps (wp_t, wp_r near 0.96, wn_r 0.30). The chosen trial 88 (wp_t 0.95,
+wn_r 0.30, wp_r 0.96, wn_o 0.44 x 2) was written back and `python -m sorouteloop signoff
+sorl_mux4_1` passes (kit DRC, array DRC, both LVS, typ and slow). Against the committed one-finger
+mux (0.575 GHz, 22.51 fJ, 72.58 um², slow margin -0.022 V): toggle +0.2 %, energy +5.2 %, area
++5.0 %, slow margin +0.007 V. The margin is thin. The schematic loop would have picked wn_o 0.30,
+which laid out misses the slow corner by 0.090 V. More margin needs the next topology step in
+`bench/config_cells.md` (a transmission-gate tree: the pmos tree passes a 0 only to |Vtp|, and the
+half latch finishes the fall), not more sizing.
+
+Earlier studies are kept in `build/size/archive/` (not committed): `0p2ghz` (fabric load,
+0.2 GHz), `signoff_timing_nf1` (one finger, 0.2722 GHz), `nf12` (nf_o 1..2).
 
