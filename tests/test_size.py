@@ -168,10 +168,17 @@ def test_resume_refuses_a_changed_bench(tmp_path):
     assert r.returncode == 2 and "bench" in r.stderr and len(r.stderr.strip().splitlines()) == 1, r.stderr
 
 
-def test_receiver_scores_glitch_reduction(tmp_path):
-    """sorl_rxta_1's fourth objective comes from score/glitch.py with the candidate's netlist."""
+def test_receiver_scores_glitch_reduction(tmp_path, monkeypatch):
+    """sorl_rxta_1's fourth objective comes from score/glitch.py with the candidate's netlist, as
+    the worst of the bench's corners (here typ only, to stay quick)."""
+    import dataclasses
+    from sorouteloop.score import bench
     from sorouteloop.size.evaluate import evaluate, objectives
     assert list(objectives("sorl_rxta_1"))[-1] == "glitch_reduction"
+    assert bench.for_cell("sorl_rxta_1").extra_corners == ("typ", "slow", "fast")
+    rx = bench.BENCHES["sorl_rxta_1"]
+    monkeypatch.setitem(bench.BENCHES, "sorl_rxta_1", lambda: dataclasses.replace(rx(), extra_corners=("typ",)))
     ev = evaluate("sorl_rxta_1", {}, tmp_path / "rx", "layout")
-    assert 0.5 < ev.values["glitch_reduction"] <= 1.0
+    assert list(ev.glitch_by_corner) == ["typ"]
+    assert 0.5 < ev.values["glitch_reduction"] == ev.glitch_by_corner["typ"] <= 1.0
     assert ev.values["toggle_ghz"] > 1.0 and ev.slow_margin_v >= 0

@@ -26,6 +26,7 @@ class Bench:
     slow_ghz: float = 0.5           # slow corner: function and swing must hold at this frequency
     slew_ps: float = 30.0           # input ramp (0-100 %) of the ideal source
     extra: tuple[str, ...] = ()     # more objectives (size/evaluate.py DIRECTIONS), e.g. glitch_reduction
+    extra_corners: tuple[str, ...] = ("typ",)   # an extra objective is its worst over these corners
 
     @property
     def setup_ns(self) -> float:
@@ -75,9 +76,12 @@ def _mux4() -> Bench:
 def _rxta() -> Bench:
     """The receiver V -> Y with quiet aggressors (A, B low: A_I = B_I = 1, A_D = B_D = 0, both
     adjust stacks off), driving a local 20 um wire; its glitch reduction on the crosstalk study's
-    coupled track is the extra objective (score/glitch.py)."""
+    coupled track is the extra objective (score/glitch.py), the worst of the three corners:
+    suppressing the glitch is the receiver's function, and a typ-only score let the loop pick
+    sizes whose output flips at the slow corner (reports/size/sorl_rxta_1.md)."""
     quiet = {"A_I": 1, "A_D": 0, "B_I": 1, "B_D": 0}
-    return Bench("V", "Y", static=quiet, load=LOCAL, slow_ghz=1.0, extra=("glitch_reduction",))
+    return Bench("V", "Y", static=quiet, load=LOCAL, slow_ghz=1.0, extra=("glitch_reduction",),
+                 extra_corners=("typ", "slow", "fast"))
 
 
 BENCHES = {"sorl_drv_1": _driver, "sorl_drv_2": _driver, "sorl_drv_4": _driver,

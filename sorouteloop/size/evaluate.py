@@ -35,16 +35,17 @@ def objectives(cell: str) -> dict[str, str]:
     return {**OBJECTIVES, **{k: DIRECTIONS[k] for k in bench.for_cell(cell).extra}}
 
 
-def glitch_reduction(net: Path, top: str, work: Path) -> float:
+def glitch_reduction(net: Path, top: str, work: Path, corners: tuple[str, ...] = ("typ",)) -> dict[str, float]:
     """The crosstalk study's glitch score (score/glitch.py) with this candidate's netlist as the
-    receiver: the fraction of VDD by which the receiver keeps the coupled track's glitch off its
-    output (1 - glitch / VDD), typ corner."""
+    receiver, per corner: the fraction of VDD by which the receiver keeps the coupled track's
+    glitch off its output (1 - glitch / VDD)."""
     from sorouteloop.extract.magic import subckt_ports
     from sorouteloop.score import glitch
     from sorouteloop.simulate.crosstalk.bench import Cell, device_area_um2
     try:
         rx = Cell(top, subckt_ports(net, top), Path(net).resolve(), device_area_um2(Path(net).read_text()))
-        return float(glitch.score(corner="typ", work=work, receiver=rx).reduction)
+        return {c: round(float(glitch.score(corner=c, work=Path(work) / c, receiver=rx).reduction), 4)
+                for c in corners}
     except (SimError, RuntimeError, ValueError) as exc:
         raise CandidateError("glitch", str(exc)) from None
 
@@ -64,6 +65,7 @@ class Evaluation:
     settle_ps: tuple[float, float]
     toggle_bounded: bool
     seconds: dict[str, float] = field(default_factory=dict)
+    glitch_by_corner: dict[str, float] = field(default_factory=dict)   # receiver: every corner's score
 
     def attrs(self) -> dict:
         return asdict(self)
@@ -139,10 +141,11 @@ def evaluate(cell: str, values: dict, work: Path, mode: str = "layout", keep: bo
         s = toggle.score(net, top, b, work / "sim")
     except (SimError, toggle.ScoreError) as exc:
         raise CandidateError("simulate", str(exc)) from None
-    extra = {"glitch_reduction": glitch_reduction(net, top, work / "glitch")} if "glitch_reduction" in b.extra else {}
+    glitch = glitch_reduction(net, top, work / "glitch", b.extra_corners) if "glitch_reduction" in b.extra else {}
+    extra = {"glitch_reduction": min(glitch.values())} if glitch else {}
     secs["simulate"] = time.perf_counter() - t
     if not keep:
         shutil.rmtree(work, ignore_errors=True)
     return Evaluation({"toggle_ghz": s.toggle_ghz, "energy_fj": s.energy_fj, "area_um2": area.area_um2(cd), **extra},
                       s.slow_margin_v, s.settle_ps, s.toggle_bounded,
-                      {k: round(v, 3) for k, v in secs.items()})
+                      {k: round(v, 3) for k, v in secs.items()}, glitch)

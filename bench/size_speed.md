@@ -33,8 +33,9 @@ and loading the kit tech file), ngspice for the mux (2.2 of 3.2 s, most of it th
 Throughput from the trials' completion times after the first finished one per worker (worker
 start-up, ~3 s for the spawned interpreter, excluded). The driver rows are the clean measurement
 (12 evaluations per worker). The mux rows use 6 per worker and about half of the mux candidates
-fail the Magic DRC within a second (a generator issue, see reports/size/sorl_mux4_1.md), so their
-cost varies 10x between trials: treat them as indicative. Ask/tell/SQLite overhead per trial:
+failed the Magic DRC within a second (a generator issue, fixed since: reports/size/sorl_mux4_1.md),
+so their cost varied 10x between trials: treat them as indicative. Since then the mux bench also
+drives a 19 fF local load instead of the 200 um track, which shortens its simulations. Ask/tell/SQLite overhead per trial:
 0.08 s (1 worker) to 0.26 s (4 workers).
 
 ## What dominated, and what was done
