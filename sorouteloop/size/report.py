@@ -156,7 +156,9 @@ def write(cell: str, layout_path: Path | None = None, schematic_path: Path | Non
                   + ", ".join(f"{k} {v:.4g}" for k, v in base.values.items()) + f"; slow margin {base.slow_margin_v:+.3f} V.", ""]
     if final:
         lines += ["Finalists through the kit DRC (between taps and in the abutment array) and KLayout + Netgen LVS: "
-                  + "; ".join(f"#{f['number']} {'clean' if f['clean'] else f['checks']}" for f in final["finalists"]) + ".",
+                  + "; ".join(f"#{f['number']} " + ("clean" if f["clean"] else ", ".join(
+                      f"{k}: {v[:90]}" for k, v in f["checks"].items() if not v.startswith("ok")))
+                      for f in final["finalists"]) + ".",
                   "", f"Chosen: trial {final['chosen']['number']}: "
                   + ", ".join(f"{k} {v:.4g}" for k, v in final["chosen"]["values"].items())
                   + f". Parameters changed: {_delta(final['before_params'], final['chosen']['params'])}."
