@@ -4,22 +4,28 @@ Made by `make size` (or `python -m sorouteloop size <cell>`, then `--report-only
 page compares the post-layout optimum with the optimum of the same loop on the hand-written
 schematic alone, and shows the Pareto fronts (energy vs toggle rate, area as colour).
 
-| cell | status | before -> after (typ, 200 um Metal2 track) |
+| cell | status | before -> after (typ; drivers: 200 um Metal2 track, others: load as stated) |
 |---|---|---|
 | [sorl_drv_1](sorl_drv_1.md) | sized, written back, signed off | toggle 0.680 -> 0.835 GHz (+22.7 %), energy 85.30 -> 85.19 fJ, area equal |
 | [sorl_drv_2](sorl_drv_2.md) | sized, written back, signed off | toggle 1.294 -> 1.435 GHz (+10.9 %), energy 90.35 -> 89.82 fJ, area equal |
 | [sorl_drv_4](sorl_drv_4.md) | sized (50 post-layout + 80 schematic evaluations), written back, signed off | toggle 2.567 -> 2.633 GHz (+2.6 %), energy and area equal |
-| [sorl_mux4_1](sorl_mux4_1.md) | studied (60 + 60), nothing written: no point holds the slow corner | committed: 0.350 GHz, 87.7 fJ, 72.6 um², slow margin -0.23 V at 0.2 GHz; it is already at the generator's upper limits (wp_t, wp_r 0.96, wn_o 0.48) |
-| sorl_rxta_1 | bench + ranges ready; waits for `score/glitch.py` `reduction(netlist, top, work)` | every trial fails "glitch" until then |
+| [sorl_mux4_1](sorl_mux4_1.md) | sized (100 post-layout + 100 schematic evaluations), written back, signed off; **layout changed** (2 output fingers, 20 -> 21 sites) | load: 20 um wire into `sorl_drv_4` (19 fF), slow corner at sign-off's timing (0.272 GHz). Committed (1 finger): 0.575 GHz, 22.51 fJ, 72.6 um², slow margin -0.022 V -> 0.576 GHz (+0.2 %), 23.69 fJ (+5.2 %), 76.2 um² (+5.0 %), slow margin +0.007 V |
+| [sorl_rxta_1](sorl_rxta_1.md) | sized (80 post-layout + 80 schematic evaluations), written back, signed off | load: 20 um wire + 2 fF. Toggle 2.505 -> 3.160 GHz (+26.1 %), energy 32.07 -> 24.71 fJ (-23.0 %), area equal, glitch reduction (worst of typ/slow/fast) 0.796 -> 0.945 |
 
-Mux findings for its owner: (1) driving a 200 um track, the output inverter (wn_o <= 0.48 by the
-inner-track rule) cannot meet a 0.2 GHz slow-corner pattern; the best candidate is the committed
-one. (2) 13 of 60 post-layout candidates inside the rule-checked ranges fail Magic DRC; trial 3 of
-the schematic study (wp_t 0.59, wn_r 0.43, wp_r 0.33, wn_o 0.37) also fails the kit DRC (M1.b).
+Mux (details in [sorl_mux4_1.md](sorl_mux4_1.md), "How the mux got to a feasible study"):
+(1) The generator drew Magic/kit-DRC failures inside its accepted ranges (M1.b from the Metal2
+landings on narrow fingers, M1.d on narrow tree pin strips). This is fixed in the drawing (`mux.landing_y`,
+`mos.strip_pin`), and about 1000 points of the whole range are Magic-clean. (2) In the fabric
+the mux drives a `sorl_drv_4` input, not a 200 um track (`block/slice.py`), so its bench load is
+that. (3) The 0.2 GHz slow pattern was weaker than the sign-off: a point chosen under it failed
+sign-off at slow. The slow check now samples when sign-off does. (4) The one-finger output nmos
+(<= 0.48 um under the mb inner track) really was the limit, so the generator now offers
+`nf_o = 2`. The feasible region is still a sliver at the generator's caps. More margin needs the
+transmission-gate tree of `bench/config_cells.md`.
 
-Receiver: `sorl_rxta_1` has a bench (V -> Y, quiet aggressors, 20 um local wire) and ranges; its
-4th objective calls `sorouteloop.score.glitch.reduction(netlist, top, work) -> float` (fraction of
-the coupled-track glitch removed), which the crosstalk study has not written yet.
+Receiver: the 4th objective is `score/glitch.py` with the candidate's netlist, worst of three
+corners. A typ-only objective chose sizes whose output flips at the slow corner, and the sign-off
+did not notice ([sorl_rxta_1.md](sorl_rxta_1.md)).
 
 Convergence: [bench/size_convergence.md](../../bench/size_convergence.md), plot
 `convergence_sorl_drv_1_tpe.png`. Speed: [bench/size_speed.md](../../bench/size_speed.md).
