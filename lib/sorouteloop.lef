@@ -36,12 +36,10 @@ MACRO sorl_tap_1
         RECT 0 7.34 0.96 7.78 ;
         RECT 0.35 0.22 0.61 0.43 ;
         RECT 0.35 7.13 0.61 7.34 ;
+      LAYER Metal2 ;
+        RECT 0.38 0 0.58 7.56 ;
     END
   END VSS
-  OBS
-    LAYER Metal2 ;
-      RECT 0.38 0 0.58 7.56 ;
-  END
 END sorl_tap_1
 
 MACRO sorl_fill_1
@@ -267,10 +265,15 @@ MACRO sorl_drv_4
     PORT
       LAYER Metal1 ;
         RECT 1.335 4.23 1.58 7.11 ;
+        RECT 2.44 0.445 2.6 1.545 ;
+        RECT 2.375 1.545 2.665 1.755 ;
+        RECT 2.44 1.755 2.6 3.325 ;
         RECT 1.58 5.76 2.6 5.805 ;
         RECT 1.58 5.805 2.665 6.015 ;
         RECT 1.58 6.015 2.6 6.06 ;
         RECT 1.42 7.11 1.58 7.115 ;
+      LAYER Metal2 ;
+        RECT 2.42 1.505 2.62 6.055 ;
     END
   END X
   PIN VDD
@@ -306,18 +309,14 @@ MACRO sorl_drv_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.44 0.445 2.6 1.545 ;
       RECT 0.91 0.53 1.07 1.5 ;
       RECT 0.91 1.5 2.165 1.545 ;
       RECT 0.845 1.545 2.165 1.755 ;
-      RECT 2.375 1.545 2.665 1.755 ;
       RECT 0.91 1.755 2.165 1.8 ;
-      RECT 2.44 1.755 2.6 3.325 ;
       RECT 0.91 1.8 1.07 3.27 ;
       RECT 0.835 5.76 1.145 6.06 ;
     LAYER Metal2 ;
       RECT 0.89 1.505 1.09 6.055 ;
-      RECT 2.42 1.505 2.62 6.055 ;
   END
 END sorl_drv_4
 
@@ -444,7 +443,10 @@ MACRO sorl_mux2_1
     PORT
       LAYER Metal1 ;
         RECT 3.735 4.23 4.065 5.05 ;
+        RECT 3.835 0.47 4.135 0.77 ;
         RECT 4.065 4.49 4.135 4.79 ;
+      LAYER Metal2 ;
+        RECT 3.885 0.475 4.085 4.785 ;
     END
   END X
   PIN VDD
@@ -480,7 +482,6 @@ MACRO sorl_mux2_1
       RECT 4.415 0.4 4.575 1.02 ;
       RECT 5.745 0.4 5.905 1.5 ;
       RECT 2.215 0.46 2.375 1.02 ;
-      RECT 3.835 0.47 4.135 0.77 ;
       RECT 1.645 1.02 2.375 1.32 ;
       RECT 3.575 1.02 5.415 1.32 ;
       RECT 3.065 1.5 5.905 1.8 ;
@@ -497,7 +498,6 @@ MACRO sorl_mux2_1
       RECT 0.995 6.54 1.155 7.1 ;
       RECT 1.675 6.54 1.835 7.16 ;
     LAYER Metal2 ;
-      RECT 3.885 0.475 4.085 4.785 ;
       RECT 5.135 1.505 5.335 3.065 ;
   END
 END sorl_mux2_1
@@ -506,7 +506,7 @@ MACRO sorl_mux4_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN sorl_mux4_1 0 0 ;
-  SIZE 9.6 BY 7.56 ;
+  SIZE 10.08 BY 7.56 ;
   SYMMETRY X Y ;
   SITE sorl_dh ;
   PIN A0
@@ -514,7 +514,7 @@ MACRO sorl_mux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.575 2.51 4.905 3.33 ;
+        RECT 4.575 2.52 4.905 3.33 ;
     END
   END A0
   PIN A1
@@ -522,7 +522,7 @@ MACRO sorl_mux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.135 2.51 6.375 3.33 ;
+        RECT 6.135 2.52 6.375 3.33 ;
     END
   END A1
   PIN A2
@@ -530,7 +530,7 @@ MACRO sorl_mux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.575 4.23 4.905 5.05 ;
+        RECT 4.575 4.23 4.905 5.04 ;
     END
   END A2
   PIN A3
@@ -538,7 +538,7 @@ MACRO sorl_mux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.135 4.23 6.375 5.05 ;
+        RECT 6.135 4.23 6.375 5.04 ;
     END
   END A3
   PIN D0
@@ -555,8 +555,8 @@ MACRO sorl_mux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.255 1.5 8.785 1.8 ;
-        RECT 6.255 0.46 6.415 1.5 ;
+        RECT 6.765 1.5 9.295 1.8 ;
+        RECT 6.765 0.46 6.925 1.5 ;
     END
   END D1
   PIN WE
@@ -564,7 +564,7 @@ MACRO sorl_mux4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.92 5.76 8.22 6.06 ;
+        RECT 0.92 5.76 8.73 6.06 ;
     END
   END WE
   PIN X
@@ -573,7 +573,10 @@ MACRO sorl_mux4_1
     PORT
       LAYER Metal1 ;
         RECT 3.735 4.23 4.065 5.05 ;
+        RECT 3.835 0.45 4.135 0.75 ;
         RECT 4.065 4.49 4.135 4.79 ;
+      LAYER Metal2 ;
+        RECT 3.885 0.455 4.085 4.785 ;
     END
   END X
   PIN VDD
@@ -582,12 +585,12 @@ MACRO sorl_mux4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 9.6 4 ;
+        RECT 0 3.56 10.08 4 ;
         RECT 1.135 3.12 1.295 3.56 ;
-        RECT 7.845 3.12 8.005 3.56 ;
+        RECT 8.355 3.12 8.515 3.56 ;
         RECT 2.185 4 2.345 4.44 ;
         RECT 3.395 4 3.555 4.94 ;
-        RECT 6.795 4 6.955 4.44 ;
+        RECT 7.305 4 7.465 4.44 ;
     END
   END VDD
   PIN VSS
@@ -596,56 +599,55 @@ MACRO sorl_mux4_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
-        RECT 0 7.34 9.6 7.78 ;
+        RECT 0 -0.22 10.08 0.22 ;
+        RECT 0 7.34 10.08 7.78 ;
         RECT 1.135 0.22 1.295 0.66 ;
-        RECT 3.395 0.22 3.555 0.75 ;
-        RECT 4.925 0.22 5.085 0.66 ;
-        RECT 7.845 0.22 8.005 0.66 ;
+        RECT 3.395 0.22 3.555 0.73 ;
+        RECT 4.415 0.22 4.575 0.73 ;
+        RECT 5.435 0.22 5.595 0.66 ;
+        RECT 8.355 0.22 8.515 0.66 ;
         RECT 0.175 6.84 0.335 7.34 ;
-        RECT 8.805 6.84 8.965 7.34 ;
+        RECT 9.315 6.84 9.475 7.34 ;
         RECT 2.185 6.9 2.345 7.34 ;
-        RECT 6.795 6.9 6.955 7.34 ;
+        RECT 7.305 6.9 7.465 7.34 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.645 0.4 1.805 1.02 ;
-      RECT 4.415 0.4 4.575 1.02 ;
-      RECT 5.745 0.4 5.905 1.5 ;
-      RECT 7.335 0.4 7.495 1.02 ;
+      RECT 4.925 0.4 5.085 1.02 ;
+      RECT 6.255 0.4 6.415 1.5 ;
+      RECT 7.845 0.4 8.005 1.02 ;
       RECT 2.215 0.46 2.375 1.02 ;
-      RECT 6.765 0.46 6.925 1.02 ;
-      RECT 3.835 0.47 4.135 0.77 ;
+      RECT 7.275 0.46 7.435 1.02 ;
       RECT 1.645 1.02 2.375 1.32 ;
-      RECT 3.575 1.02 5.415 1.32 ;
-      RECT 6.765 1.02 7.495 1.32 ;
-      RECT 3.065 1.5 5.905 1.8 ;
+      RECT 3.575 1.02 5.925 1.32 ;
+      RECT 7.275 1.02 8.005 1.32 ;
+      RECT 3.065 1.5 6.415 1.8 ;
       RECT 1.645 1.98 4.98 2.28 ;
-      RECT 5.32 1.98 7.495 2.28 ;
+      RECT 5.32 1.98 8.005 2.28 ;
       RECT 1.645 2.28 1.805 3.38 ;
-      RECT 7.335 2.28 7.495 3.38 ;
-      RECT 5.395 2.62 5.555 2.77 ;
-      RECT 5.325 2.77 5.625 3.07 ;
-      RECT 5.395 3.07 5.555 3.22 ;
+      RECT 7.845 2.28 8.005 3.38 ;
+      RECT 5.395 2.625 5.555 2.775 ;
+      RECT 5.325 2.775 5.625 3.075 ;
+      RECT 5.395 3.075 5.555 3.225 ;
       RECT 1.675 4.18 1.835 5.28 ;
-      RECT 7.305 4.18 7.465 5.28 ;
+      RECT 7.815 4.18 7.975 5.28 ;
+      RECT 5.395 4.335 5.555 4.485 ;
       RECT 2.885 4.34 3.045 5.28 ;
-      RECT 5.395 4.34 5.555 4.49 ;
-      RECT 5.325 4.49 5.625 4.79 ;
-      RECT 5.395 4.79 5.555 4.94 ;
+      RECT 5.325 4.485 5.625 4.785 ;
+      RECT 5.395 4.785 5.555 4.935 ;
       RECT 1.315 5.28 1.835 5.58 ;
       RECT 2.885 5.28 3.885 5.58 ;
-      RECT 5.32 5.28 7.825 5.58 ;
+      RECT 5.32 5.28 8.335 5.58 ;
       RECT 0.995 6.24 6.195 6.54 ;
-      RECT 7.305 6.24 8.145 6.54 ;
+      RECT 7.815 6.24 8.655 6.54 ;
       RECT 0.995 6.54 1.155 7.1 ;
       RECT 1.675 6.54 1.835 7.16 ;
-      RECT 7.305 6.54 7.465 7.16 ;
-      RECT 7.985 6.54 8.145 7.1 ;
+      RECT 7.815 6.54 7.975 7.16 ;
+      RECT 8.495 6.54 8.655 7.1 ;
     LAYER Metal2 ;
-      RECT 3.885 0.475 4.085 4.785 ;
-      RECT 5.375 1.505 5.575 4.785 ;
+      RECT 5.375 1.505 5.575 4.78 ;
   END
 END sorl_mux4_1
 
@@ -682,6 +684,9 @@ MACRO sorl_atap_1
         RECT 0.91 0.4 1.07 0.45 ;
         RECT 0.845 1.545 0.855 1.755 ;
         RECT 1.07 1.545 1.135 1.755 ;
+        RECT 0.835 5.76 1.145 6.06 ;
+      LAYER Metal2 ;
+        RECT 0.89 1.505 1.09 6.055 ;
     END
   END A_I
   PIN VDD
@@ -707,12 +712,6 @@ MACRO sorl_atap_1
         RECT 0.91 6.9 1.07 7.34 ;
     END
   END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.835 5.76 1.145 6.06 ;
-    LAYER Metal2 ;
-      RECT 0.89 1.505 1.09 6.055 ;
-  END
 END sorl_atap_1
 
 MACRO sorl_rxta_1
@@ -768,7 +767,10 @@ MACRO sorl_rxta_1
     PORT
       LAYER Metal1 ;
         RECT 3.2 4.23 3.465 7.11 ;
+        RECT 3.125 1.5 3.435 1.8 ;
         RECT 3.135 5.805 3.2 6.015 ;
+      LAYER Metal2 ;
+        RECT 3.18 1.505 3.38 6.055 ;
     END
   END Y
   PIN VDD
@@ -778,13 +780,13 @@ MACRO sorl_rxta_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 7.2 4 ;
-        RECT 3.455 2.04 3.615 3.56 ;
-        RECT 0.255 3.045 0.415 3.56 ;
-        RECT 6.655 3.045 6.815 3.56 ;
-        RECT 1.075 4 1.235 4.515 ;
-        RECT 2.69 4 2.85 5.52 ;
-        RECT 4.22 4 4.38 5.13 ;
-        RECT 5.835 4 5.995 4.515 ;
+        RECT 0.255 3.055 0.415 3.56 ;
+        RECT 3.455 3.055 3.615 3.56 ;
+        RECT 6.655 3.055 6.815 3.56 ;
+        RECT 1.075 4 1.235 4.505 ;
+        RECT 2.69 4 2.85 5.515 ;
+        RECT 4.22 4 4.38 4.585 ;
+        RECT 5.835 4 5.995 4.505 ;
     END
   END VDD
   PIN VSS
@@ -795,57 +797,53 @@ MACRO sorl_rxta_1
       LAYER Metal1 ;
         RECT 0 -0.22 7.2 0.22 ;
         RECT 0 7.34 7.2 7.78 ;
-        RECT 0.255 0.22 0.415 0.66 ;
-        RECT 3.455 0.22 3.615 1.16 ;
-        RECT 6.655 0.22 6.815 0.66 ;
-        RECT 2.69 6.4 2.85 7.34 ;
-        RECT 4.22 6.8 4.38 7.34 ;
-        RECT 1.075 6.9 1.235 7.34 ;
-        RECT 5.835 6.9 5.995 7.34 ;
+        RECT 0.255 0.22 0.415 1.055 ;
+        RECT 3.455 0.22 3.615 0.795 ;
+        RECT 6.655 0.22 6.815 1.055 ;
+        RECT 2.69 6.415 2.85 7.34 ;
+        RECT 1.075 6.505 1.235 7.34 ;
+        RECT 5.835 6.505 5.995 7.34 ;
+        RECT 4.22 6.875 4.38 7.34 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.075 0.4 1.235 1.545 ;
-      RECT 5.835 0.4 5.995 1.545 ;
-      RECT 2.435 0.45 2.595 1.16 ;
-      RECT 2.945 0.45 3.105 1.16 ;
-      RECT 3.965 0.45 4.125 1.16 ;
-      RECT 4.475 0.45 4.635 1.16 ;
-      RECT 1.925 0.56 2.085 0.715 ;
-      RECT 4.985 0.56 5.145 0.715 ;
-      RECT 1.9 0.715 2.11 1.005 ;
-      RECT 4.96 0.715 5.17 1.005 ;
-      RECT 1.925 1.005 2.085 3.32 ;
-      RECT 4.985 1.005 5.145 3.32 ;
-      RECT 3.125 1.5 3.435 1.8 ;
+      RECT 2.435 0.45 2.595 1.015 ;
+      RECT 2.945 0.45 3.105 1.015 ;
+      RECT 3.965 0.45 4.125 1.015 ;
+      RECT 4.475 0.45 4.635 1.015 ;
+      RECT 1.075 0.455 1.235 1.545 ;
+      RECT 5.835 0.455 5.995 1.545 ;
+      RECT 1.9 0.52 2.11 0.81 ;
+      RECT 4.96 0.52 5.17 0.81 ;
+      RECT 1.925 0.81 2.085 3.315 ;
+      RECT 4.985 0.81 5.145 3.315 ;
       RECT 1.01 1.545 1.3 1.755 ;
       RECT 5.77 1.545 6.06 1.755 ;
-      RECT 1.075 1.755 1.235 3.305 ;
-      RECT 5.835 1.755 5.995 3.305 ;
-      RECT 2.435 2.04 2.595 3.33 ;
-      RECT 2.945 2.04 3.105 3.33 ;
-      RECT 3.965 2.04 4.125 3.33 ;
-      RECT 4.475 2.04 4.635 3.33 ;
-      RECT 3.71 4.19 3.87 6.785 ;
-      RECT 1.895 4.255 2.055 5.76 ;
-      RECT 5.015 4.255 5.175 5.76 ;
+      RECT 1.075 1.755 1.235 3.315 ;
+      RECT 5.835 1.755 5.995 3.315 ;
+      RECT 2.435 2.765 2.595 3.33 ;
+      RECT 2.945 2.765 3.105 3.33 ;
+      RECT 3.965 2.765 4.125 3.33 ;
+      RECT 4.475 2.765 4.635 3.33 ;
+      RECT 1.895 4.245 2.055 5.76 ;
+      RECT 5.015 4.245 5.175 5.76 ;
+      RECT 3.71 4.325 3.87 6.86 ;
       RECT 1 5.76 1.31 6.06 ;
       RECT 1.895 5.76 2.415 6.06 ;
       RECT 2.615 5.76 2.925 6.06 ;
       RECT 4.655 5.76 5.175 6.06 ;
       RECT 5.76 5.76 6.07 6.06 ;
-      RECT 1.895 6.06 2.055 7.16 ;
-      RECT 5.015 6.06 5.175 7.16 ;
-      RECT 3.685 6.785 3.895 7.075 ;
+      RECT 1.895 6.06 2.055 7.105 ;
+      RECT 5.015 6.06 5.175 7.105 ;
+      RECT 3.685 6.86 3.895 7.15 ;
     LAYER Metal2 ;
-      RECT 1.86 0.76 5.21 0.96 ;
-      RECT 3.69 0.96 3.89 6.83 ;
+      RECT 1.86 0.565 5.21 0.765 ;
+      RECT 3.69 0.765 3.89 6.905 ;
       RECT 1.055 1.505 1.255 6.055 ;
-      RECT 3.18 1.505 3.38 6.055 ;
       RECT 5.815 1.505 6.015 6.055 ;
-      RECT 2.67 5.765 2.87 6.83 ;
-      RECT 2.67 6.83 3.935 7.03 ;
+      RECT 2.67 5.765 2.87 6.905 ;
+      RECT 2.67 6.905 3.935 7.105 ;
   END
 END sorl_rxta_1
 

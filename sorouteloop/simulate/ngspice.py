@@ -6,7 +6,6 @@ the repository). Results come back through ``wrdata`` files and ``.meas``/``prin
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -49,11 +48,24 @@ def header(c: Corner) -> str:
     ])
 
 
+# ngspice loads OSDI devices with its own OpenMP team (num_threads, default 2) whatever
+# OMP_NUM_THREADS says; on these small decks the second thread mostly spins: 1.6x the CPU time for
+# the same wall time, which halves throughput when one simulation already runs per core.
+THREADS_LINE = "set num_threads=1"
+
+
+def write_spiceinit(work: Path) -> Path:
+    """The kit's .spiceinit beside the deck (a copy, outside the repo), plus THREADS_LINE."""
+    path = Path(work) / ".spiceinit"
+    path.write_text(kit.spiceinit().read_text().rstrip("\n") + f"\n\n* sorouteloop\n{THREADS_LINE}\n")
+    return path
+
+
 def run(deck: str, work: Path, name: str = "deck", timeout: float = 600) -> str:
     """Run ``deck`` in ``work``; return ngspice's stdout. Raises SimError on failure."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), work / ".spiceinit")
+    write_spiceinit(work)
     path = work / f"{name}.cir"
     path.write_text(deck)
     try:

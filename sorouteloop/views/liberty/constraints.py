@@ -3,7 +3,8 @@
 One sweep serves setup and hold: the data edge moves against the enable's falling edge by
 delta = t50(data) - t50(enable). Each instance starts with the old value stored (enable high),
 then enable falls and data changes. Per data slew x enable slew (the kit's 4 x 4 constraint
-grid) a coarse sweep of delta finds both boundaries, a fine sweep refines each:
+grid) a coarse sweep of delta finds both boundaries, a fine sweep refines each (one ngspice run
+each per data slew):
 
     setup: the new value is stored and its data -> output delay is at most 10 % above the delay
            with early data; setup time = -(largest passing delta)
@@ -28,6 +29,7 @@ COARSE, FINE = 10, 5
 PUSHOUT = 1.10      # setup: allowed growth of the data -> output delay
 GLITCH = 0.10       # hold: allowed output excursion (fraction of VDD)
 PRE_NS = 2.0        # settling of the old value before the sweep slot
+SWEEP_TMAX_PS = 50.0  # largest time step of a sweep: stored or not, and a 50 % crossing, are read
 
 
 def _sweep(net, top, d: Description, corner: str, conv: Conventions, work: Path, rising: bool,
@@ -49,7 +51,7 @@ def _sweep(net, top, d: Description, corner: str, conv: Conventions, work: Path,
                               shift=((en, 1, lead), (data, 1, shift_d)), ramps=((data, ds),)))
     span = max(sim.ramp_ns(ds, conv) + abs(dl) for ds, dl in pairs) + lead + rw
     w = sim.run(net, top, c, conv, list(d.inputs), list(d.outputs), insts, work, what,
-                durations=[PRE_NS, span + 2 * sim.SETTLE_NS])
+                durations=[PRE_NS, span + 2 * sim.SETTLE_NS], tmax_ps=SWEEP_TMAX_PS)
     res = []
     t0, t1 = w.slot_start[1], w.slot_end[1]
     for k, (ds, dl) in enumerate(pairs):
@@ -94,23 +96,19 @@ def setup_hold(net, top, d: Description, corner: str, conv: Conventions, work: P
     for ds in conv.constraint_slews:
         span = sim.ramp_ns(ds, conv) + rw + 1.0
         grids[ds] = list(np.linspace(-span, span / 2, COARSE))
-    pairs = [(ds, dl) for ds in conv.constraint_slews for dl in grids[ds]]
-    coarse = _sweep(net, top, d, corner, conv, work / f"{edge}_{w_slew}_c", rising, w_slew, pairs, what)
-    fine_pairs, brackets = [], {}
-    for n, ds in enumerate(conv.constraint_slews):
-        res = coarse[n * COARSE:(n + 1) * COARSE]
+    setup, hold = [], []
+    for ds in conv.constraint_slews:
+        # one run per data slew: a run lasts as long as its slowest ramp needs, and every
+        # instance in it pays for every time step
         g = grids[ds]
+        res = _sweep(net, top, d, corner, conv, work / f"{edge}_{w_slew}_{ds}_c", rising, w_slew,
+                     [(ds, dl) for dl in g], what)
         d0 = res[0]["delay"]
         i_s, j_h = _boundaries(g, res, d0, what)
-        brackets[ds] = (d0, (g[i_s], g[i_s + 1]), (g[j_h - 1], g[j_h]))
-        for lo, hi in brackets[ds][1:]:
-            fine_pairs += [(ds, dl) for dl in np.linspace(lo, hi, FINE)]
-    fine = _sweep(net, top, d, corner, conv, work / f"{edge}_{w_slew}_f", rising, w_slew, fine_pairs, what)
-    setup, hold = [], []
-    for n, ds in enumerate(conv.constraint_slews):
-        d0, (s_lo, s_hi), (h_lo, h_hi) = brackets[ds]
-        rs = fine[2 * n * FINE:(2 * n + 1) * FINE]
-        rh = fine[(2 * n + 1) * FINE:(2 * n + 2) * FINE]
+        (s_lo, s_hi), (h_lo, h_hi) = (g[i_s], g[i_s + 1]), (g[j_h - 1], g[j_h])
+        fine_pairs = [(ds, dl) for lo, hi in ((s_lo, s_hi), (h_lo, h_hi)) for dl in np.linspace(lo, hi, FINE)]
+        fine = _sweep(net, top, d, corner, conv, work / f"{edge}_{w_slew}_{ds}_f", rising, w_slew, fine_pairs, what)
+        rs, rh = fine[:FINE], fine[FINE:]
         gs, gh = np.linspace(s_lo, s_hi, FINE), np.linspace(h_lo, h_hi, FINE)
         ok = [r["stored"] and r["delay"] <= PUSHOUT * d0 for r in rs]
         i = (ok.index(False) if False in ok else FINE) - 1

@@ -3,7 +3,7 @@
     arc_tables   one ngspice run per arc: every (slew, load) point of the table in one transient;
                  delay (50 %), transition (20-80 %), internal energy per output rise and fall
     pin_caps     one run: every input pin toggled in its own instance; C = charge / VDD
-    leakage      one run: every state in its own instance, supply current at the end
+    leakage      one run: every state in its own instance, supply current after a 10 ms hold
 Energies: the mean of the charges through the supply and the ground source times VDD, less half
 the load's C V dV (the part a timer adds as switching power); the output must be within 1 % of its
 rail where the window starts and ends (else the slot is lengthened), leakage (< 1e-6 pJ) stays in.
@@ -24,6 +24,7 @@ from sorouteloop.views.liberty.sim import CharError, Instance
 A_NS_TO_PC = 1e3   # integral of amperes over ns, in pC
 HEAVY_FROM = 5          # load index from which a point counts as heavy (0.6 and 1.0 x max load)
 HEAVY_SETTLE_NS = 6.0   # their settling time (ramp excluded): about 4.6 output time constants
+HEAVY_TMAX_PS = 50.0    # their largest time step (their output edges last hundreds of ps)
 ENERGY_SETTLED = 0.01  # the output lies this close to its rail where an energy window starts and ends
 
 
@@ -93,7 +94,8 @@ def _edges(w: sim.Waves, k: int, inst: Instance, out_vec: str, conv: Conventions
 
 
 def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
-               work: Path, points: list[tuple[float, float]], settle: float = sim.SETTLE_NS) -> list[dict[str, Edge]]:
+               work: Path, points: list[tuple[float, float]], settle: float = sim.SETTLE_NS,
+               tmax_ps: float = sim.TMAX_PS) -> list[dict[str, Edge]]:
     """Measured edges at (slew, load) points (one transient); an output that has not settled by
     the end of its slot gets up to two retries, each with twice the settling time."""
     c = ngspice.corner(corner)
@@ -101,7 +103,7 @@ def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str
     what = f"{top.removesuffix('_tapped')} arc {arc.label} at {corner}"
     inputs, outputs = list(desc.inputs), list(desc.outputs)
     for attempt in (0, 1, 2):
-        w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, settle)
+        w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, settle, tmax_ps=tmax_ps)
         try:
             return [_edges(w, k, inst, f"v({arc.pin}_{k})", conv, ld, f"{what} (slew {s} ns, load {ld} pF)",
                            inputs) for k, (inst, (s, ld)) in enumerate(zip(insts, points))]
@@ -126,11 +128,13 @@ def arc_row(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, c
             work: Path, slew: float) -> list[dict[str, Edge]]:
     """One row of the arc's tables: the given slew at every load of the cell's load index. Light
     and heavy loads run apart, the heavy ones with a longer settling time (the energy window
-    needs the output within 1 % of its rail)."""
+    needs the output within 1 % of its rail) and a larger time step."""
     loads = conv.load_index(desc.drive * conv.max_cap)
     out = []
-    for g, (part, settle) in enumerate(((loads[:HEAVY_FROM], sim.SETTLE_NS), (loads[HEAVY_FROM:], HEAVY_SETTLE_NS))):
-        out += arc_points(netlist, top, desc, arc, corner, conv, work / f"g{g}", [(slew, ld) for ld in part], settle)
+    groups = ((loads[:HEAVY_FROM], sim.SETTLE_NS, sim.TMAX_PS), (loads[HEAVY_FROM:], HEAVY_SETTLE_NS, HEAVY_TMAX_PS))
+    for g, (part, settle, tmax) in enumerate(groups):
+        out += arc_points(netlist, top, desc, arc, corner, conv, work / f"g{g}", [(slew, ld) for ld in part], settle,
+                          tmax)
     return out
 
 
@@ -158,14 +162,16 @@ def pin_caps(netlist: Path, top: str, desc: Description, corner: str, conv: Conv
 def leakage(netlist: Path, top: str, desc: Description, corner: str, conv: Conventions,
             work: Path) -> list[tuple[dict, float]]:
     """Leakage power (pW) in every state of ``desc.leakage_states()``: one instance per state,
-    supply current at the end of a last, static slot; outputs checked against the functions."""
+    supply current at the end of a last, static slot held for ``sim.HOLD_MS`` (a few ns after a
+    write, nodes that only leakage charges are still moving: the mux4 read 10x its DC value);
+    outputs checked against the functions."""
     c = ngspice.corner(corner)
     inputs, outputs = list(desc.inputs), list(desc.outputs)
     states = desc.leakage_states()
     n = max(len(st) for _, st in states) + 1
     insts = [Instance(tuple(st) + ({},) * (n - len(st))) for _, st in states]
     what = f"{top.removesuffix('_tapped')} leakage at {corner}"
-    w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what)
+    w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, hold=True)
     t = w.slot_end[-1]
     out = []
     for k, (levels, _) in enumerate(states):

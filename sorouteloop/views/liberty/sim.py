@@ -20,9 +20,12 @@ SHORT_SLOT_NS = 1.0      # a slot in which only other pins change (writes, set-u
 SETTLE_NS = 2.5          # after the slowest ramp, for the output to settle (doubled on a retry)
 SETTLED = 0.05           # a settled node lies within this fraction of VDD of a rail
 STEP_PS = 5.0            # .tran step
-TMAX_PS = 10.0           # ngspice's largest internal step
+TMAX_PS = 10.0           # ngspice's largest internal step: the output edges at light loads last
+                         # 10-50 ps, and 20-80 % transitions are read by linear interpolation
 METHOD = "trap"           # trapezoidal: within 3.5 % of gear at 5 ps on the drivers, half the CPU
 TRTOL = 7.0              # ngspice's truncation-error factor (smaller: finer steps on edges)
+HOLD_MS = 10.0           # leakage: the last state is held this long, so that nodes charged only
+                         # by leakage (tau up to ~1 ms at -40 C) reach their DC value
 
 
 class CharError(RuntimeError):
@@ -95,12 +98,15 @@ def _pwl(levels: list[int], starts: list[float], ramp: float, vdd: float, shifts
     return " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts)
 
 
+
 def deck(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inputs: list[str],
          outputs: list[str], instances: list[Instance], starts: list[float], tstop: float,
-         fast_slew: float) -> tuple[str, list[str]]:
+         fast_slew: float, hold: bool = False, tmax_ps: float = TMAX_PS) -> tuple[str, list[str]]:
     """The deck and the names of the saved vectors (in wrdata column order).
 
-    An input is one shared source when every instance drives it alike, else one source each."""
+    An input is one shared source when every instance drives it alike, else one source each.
+    ``hold``: after the last slot the state is held for HOLD_MS (gear, no operating point: the
+    inputs write every state from power-up), for leakage."""
     ports = subckt_ports(netlist, top)
     vdd = corner.vdd
     fast = ramp_ns(fast_slew, conv)
@@ -138,17 +144,24 @@ def deck(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inp
         for p in outputs:
             lines.append(f"Cl{k}_{p} {node[p]} 0 {load.get(p, conv.loads[0]):.6g}p")
             saved.append(f"v({node[p]})")
-    lines += [f".option trtol={TRTOL:g} method={METHOD}", f".tran {STEP_PS:g}p {tstop:.6f}n 0 {TMAX_PS:g}p", ".control", "set wr_singlescale", "set wr_vecnames",
+    if hold:
+        tran = [".option method=gear", f".tran {STEP_PS:g}p {HOLD_MS:g}m 0 {HOLD_MS / 10:g}m uic"]
+    else:
+        tran = [f".option trtol={TRTOL:g} method={METHOD}", f".tran {STEP_PS:g}p {tstop:.6f}n 0 {tmax_ps:g}p"]
+    lines += tran + [".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=8", "run", f"wrdata waves.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
 
 def run(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inputs: list[str],
         outputs: list[str], instances: list[Instance], work: Path, what: str,
-        settle: float = SETTLE_NS, durations: list[float] | None = None) -> Waves:
+        settle: float = SETTLE_NS, durations: list[float] | None = None, hold: bool = False,
+        tmax_ps: float = TMAX_PS) -> Waves:
     """Simulate the instances in one transient; raise CharError naming ``what`` on failure.
 
-    Slots are long where a swept pin changes, unless ``durations`` gives every slot's length."""
+    Slots are long where a swept pin changes, unless ``durations`` gives every slot's length.
+    ``hold``: the last slot lasts HOLD_MS (see ``deck``). ``tmax_ps``: largest time step, larger
+    only where every output edge is slow (heavy loads, constraint sweeps)."""
     if durations is None:
         max_ramp = max([ramp_ns(i.slew, conv) for i in instances if i.swept] + [0.0])
         max_ramp += max([abs(d) for i in instances for _, _, d in i.shift] + [0.0])
@@ -157,7 +170,9 @@ def run(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inpu
         ends = list(np.cumsum(durations))
         starts = [0.0] + ends[:-1]
     text, saved = deck(netlist, top, corner, conv, inputs, outputs, instances, starts, ends[-1],
-                       conv.slews[0])
+                       conv.slews[0], hold, tmax_ps)
+    if hold:
+        ends[-1] = HOLD_MS * 1e6
     try:
         ngspice.run(text, work, name="char")
     except ngspice.SimError as exc:
