@@ -30,9 +30,7 @@ def kit_check(corner: str = "typ") -> str:
     name = "sg13g2_buf_1"
     d = describe.Description(("A",), {"X": "A"}, (describe.comb("A", "X", "positive_unate"),), "buf")
     conv = conventions(corner)
-    rows = []
-    for r, slew in enumerate(conv.slews):
-        rows += measure.arc_row(kit.stdcell("spice"), name, d, d.arcs[0], corner, conv, OUT / "kit" / f"r{r}", slew)
+    rows = measure.arc_rows(kit.stdcell("spice"), name, d, d.arcs[0], corner, conv, OUT / "kit")
     ours = measure.tables_from(rows, (len(conv.slews), len(conv.loads)))
     theirs = read.timing_tables(kit.stdcell_lib(corner))[(name, "X", "A")]
     lines = [f"| {name} at {corner} vs kit Liberty | mean abs diff % | max abs diff % |", "|---|---:|---:|"]

@@ -12,7 +12,6 @@ from sorouteloop.signoff import assemble, drc, lvs
 from sorouteloop.simulate.crosstalk import bench, cases, config as C, damage, window
 
 RX, TAP = "sorl_rxta_1", "sorl_atap_1"
-DRIVERS = (2.0, 2.5, 3.0, 4.0, 6.0)   # victim drivers tried, weakest first
 PASSES = 0.5          # output glitch above half VDD: the glitch reached Y
 CORNER = "typ"
 
@@ -53,18 +52,14 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def glitches(built):
-    """The bench driver is the weakest of DRIVERS that the good receiver protects (the hardest
-    glitch it rejects); there, every variant and an inverter receiver: {variant: Metrics}."""
+    """At the weakest victim driver the good receiver protects (the hardest glitch it rejects):
+    every variant and an inverter receiver, {variant: Metrics}."""
     ext, tap, rc, work = built["ext"], built["tap"], built["rc"], built["work"]
-    good = bench.run([bench.Copy(f"g{i}", 0, s, receiver=ext["good"], tap=tap) for i, s in enumerate(DRIVERS)],
-                     rc, CORNER, work / "drivers")
-    protected = [DRIVERS[i] for i, m in enumerate(good) if m.reduction >= C.TARGET]
-    assert protected, f"the receiver protects none of the drivers {DRIVERS}"
-    size = protected[0]
+    size, good = damage.weakest_protected(ext["good"], tap, rc, CORNER, work)
     copies = [bench.Copy(k, 0, size, receiver=ext[k], tap=tap) for k in ("swapped", "nocont")]
     copies.append(bench.Copy("inv", 0, size))
     res = {m.tag: m for m in bench.run(copies, rc, CORNER, work / "damaged")}
-    res["good"] = good[DRIVERS.index(size)]
+    res["good"] = good
     return res
 
 

@@ -221,18 +221,18 @@ def check_liberty_delay(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]
 
 
 def _receiver_glitch(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
-    """Good and damaged receivers in one crosstalk bench (the sizing score's weak victim driver):
-    caught when the good one rejects the glitch and the damaged one passes it to Y."""
+    """Good and damaged receivers on the crosstalk bench, at the weakest victim driver the good
+    one protects (the hardest glitch it rejects): caught when the damaged one passes it to Y."""
     from sorouteloop.layout.track import extract_track
-    from sorouteloop.score.glitch import DRIVER, TAP
-    from sorouteloop.simulate.crosstalk import bench, config as C
+    from sorouteloop.score.glitch import TAP
+    from sorouteloop.simulate.crosstalk import bench, config as C, damage as rxd
     ext = {k: bench.extract_cell(c, name, work / k, alias=k) for k, c in (("good", cells.draw(name)), ("bad", cd))}
     tap = bench.extract_cell(cells.draw(TAP), TAP, work / "tap")
     rc = extract_track(C.TRACKS[C.STUDY_LAYER], work / "track")
-    good, bad = bench.run([bench.Copy(k, 0, DRIVER, receiver=ext[k], tap=tap) for k in ("good", "bad")],
-                          rc, "typ", work / "bench")
-    caught = good.reduction >= C.TARGET and bad.glitch_v > 0.5 * bad.vdd
-    return caught, f"glitch at Y: good {good.glitch_v:.2f} V, damaged {bad.glitch_v:.2f} V"
+    size, good = rxd.weakest_protected(ext["good"], tap, rc, "typ", work)
+    bad = bench.run([bench.Copy("bad", 0, size, receiver=ext["bad"], tap=tap)], rc, "typ", work / "bench")[0]
+    caught = bad.glitch_v > 0.5 * bad.vdd
+    return caught, f"driver {size}: glitch at Y good {good.glitch_v:.2f} V, damaged {bad.glitch_v:.2f} V"
 
 
 def check_lvs_and_glitch(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:

@@ -6,6 +6,8 @@ the checks must catch them (tests/test_receiver.py).
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 import gdstk
 
 from sorouteloop.layout.cells import rx
@@ -46,3 +48,20 @@ def without_supply_contact(cd: CellDraw, p: rx.RxtaParams) -> CellDraw:
 def count_layer(cell: gdstk.Cell, layer: str) -> int:
     key = LAYER[layer]
     return sum(1 for p in cell.polygons if (p.layer, p.datatype) == key)
+
+
+# Victim driver sizes tried, weakest first: the damaged copies are judged at the weakest driver
+# the good receiver still protects (the hardest glitch it rejects); a swapped copy then passes it.
+DRIVERS = (2.0, 2.25, 2.5, 2.6, 2.7, 2.8, 2.9, 3.0, 3.5, 4.0, 6.0)
+
+
+def weakest_protected(good, tap, rc, corner: str, work: Path):
+    """(driver size, Metrics) of the good receiver at the weakest of DRIVERS where it reaches
+    the study's target reduction; RuntimeError when it protects none."""
+    from sorouteloop.simulate.crosstalk import bench, config as C
+    res = bench.run([bench.Copy(f"g{i}", 0, s, receiver=good, tap=tap) for i, s in enumerate(DRIVERS)],
+                    rc, corner, Path(work) / "drivers")
+    for s, m in zip(DRIVERS, res):
+        if m.reduction >= C.TARGET:
+            return s, m
+    raise RuntimeError(f"the receiver protects none of the drivers {DRIVERS} at {corner}")

@@ -25,6 +25,8 @@ A_NS_TO_PC = 1e3   # integral of amperes over ns, in pC
 HEAVY_FROM = 5          # load index from which a point counts as heavy (0.6 and 1.0 x max load)
 HEAVY_SETTLE_NS = 6.0   # their settling time (ramp excluded): about 4.6 output time constants
 HEAVY_TMAX_PS = 50.0    # their largest time step (their output edges last hundreds of ps)
+SLOW_SLEW_NS = 1.0      # rows with input slews from here on (ramps of 2 and 4 ns: the longest runs)...
+SLOW_SLEW_TMAX_PS = 25.0  # ... take this largest time step at light loads
 ENERGY_SETTLED = 0.01  # the output lies this close to its rail where an energy window starts and ends
 
 
@@ -95,9 +97,10 @@ def _edges(w: sim.Waves, k: int, inst: Instance, out_vec: str, conv: Conventions
 
 def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
                work: Path, points: list[tuple[float, float]], settle: float = sim.SETTLE_NS,
-               tmax_ps: float = sim.TMAX_PS) -> list[dict[str, Edge]]:
+               tmax_ps: float = sim.TMAX_PS, used: list[float] | None = None) -> list[dict[str, Edge]]:
     """Measured edges at (slew, load) points (one transient); an output that has not settled by
-    the end of its slot gets up to two retries, each with twice the settling time."""
+    the end of its slot gets up to two retries, each with twice the settling time (the settling
+    time that served is appended to ``used``)."""
     c = ngspice.corner(corner)
     insts = [Instance(arc.steps, arc.related, s, ((arc.pin, ld),), long=arc.long) for s, ld in points]
     what = f"{top.removesuffix('_tapped')} arc {arc.label} at {corner}"
@@ -105,8 +108,11 @@ def arc_points(netlist: Path, top: str, desc: Description, arc: Arc, corner: str
     for attempt in (0, 1, 2):
         w = sim.run(netlist, top, c, conv, inputs, outputs, insts, work, what, settle, tmax_ps=tmax_ps)
         try:
-            return [_edges(w, k, inst, f"v({arc.pin}_{k})", conv, ld, f"{what} (slew {s} ns, load {ld} pF)",
-                           inputs) for k, (inst, (s, ld)) in enumerate(zip(insts, points))]
+            edges = [_edges(w, k, inst, f"v({arc.pin}_{k})", conv, ld, f"{what} (slew {s} ns, load {ld} pF)",
+                            inputs) for k, (inst, (s, ld)) in enumerate(zip(insts, points))]
+            if used is not None:
+                used.append(settle)
+            return edges
         except sim.Unsettled:
             if attempt == 2:
                 raise
@@ -125,17 +131,33 @@ def tables_from(rows: list[dict[str, Edge]], shape: tuple[int, ...]) -> dict[str
 
 
 def arc_row(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
-            work: Path, slew: float) -> list[dict[str, Edge]]:
+            work: Path, slew: float, settles: list[float] | None = None) -> list[dict[str, Edge]]:
     """One row of the arc's tables: the given slew at every load of the cell's load index. Light
     and heavy loads run apart, the heavy ones with a longer settling time (the energy window
-    needs the output within 1 % of its rail) and a larger time step."""
+    needs the output within 1 % of its rail) and a larger time step. ``settles`` (light, heavy)
+    are the settling times to start from; they are updated to the ones that served."""
     loads = conv.load_index(desc.drive * conv.max_cap)
+    settles = settles if settles is not None else [sim.SETTLE_NS, HEAVY_SETTLE_NS]
+    light_tmax = sim.TMAX_PS if slew < SLOW_SLEW_NS else SLOW_SLEW_TMAX_PS
     out = []
-    groups = ((loads[:HEAVY_FROM], sim.SETTLE_NS, sim.TMAX_PS), (loads[HEAVY_FROM:], HEAVY_SETTLE_NS, HEAVY_TMAX_PS))
-    for g, (part, settle, tmax) in enumerate(groups):
-        out += arc_points(netlist, top, desc, arc, corner, conv, work / f"g{g}", [(slew, ld) for ld in part], settle,
-                          tmax)
+    for g, (part, tmax) in enumerate(((loads[:HEAVY_FROM], light_tmax), (loads[HEAVY_FROM:], HEAVY_TMAX_PS))):
+        used: list[float] = []
+        out += arc_points(netlist, top, desc, arc, corner, conv, work / f"g{g}", [(slew, ld) for ld in part],
+                          settles[g], tmax, used)
+        settles[g] = used[0]
     return out
+
+
+def arc_rows(netlist: Path, top: str, desc: Description, arc: Arc, corner: str, conv: Conventions,
+             work: Path) -> list[dict[str, Edge]]:
+    """All rows of the arc's tables, slowest input slew first: a cell whose output needs longer
+    to settle than the default needs it most at the fast slews, so the settling time found on
+    one row starts the next and a retry is paid once per arc, not once per row."""
+    settles = [sim.SETTLE_NS, HEAVY_SETTLE_NS]
+    rows = {}
+    for r in reversed(range(len(conv.slews))):
+        rows[r] = arc_row(netlist, top, desc, arc, corner, conv, work / f"r{r}", conv.slews[r], settles)
+    return [e for r in range(len(conv.slews)) for e in rows[r]]
 
 
 def pin_caps(netlist: Path, top: str, desc: Description, corner: str, conv: Conventions,

@@ -1,8 +1,9 @@
 """Characterise the library at the three corners and write ``lib/sorouteloop_<corner>.lib``.
 
 Each logic cell is extracted once (Magic R+C of the cell between two taps, as sign-off simulates
-it); then every ngspice run (one per arc, corner and slew row; one for pin capacitances; one for
-leakage; constraint sweeps of storage cells) is a job on a pool of ``jobs`` workers, with progress
+it); then each arc's table rows at one corner (two ngspice runs per slew row), the pin
+capacitances, the leakage and the constraint sweeps of storage cells are jobs on a pool of
+``jobs`` workers, with progress
 on stdout. Nothing is written unless every cell at every corner succeeded; each file is written
 to a temporary name and renamed.
 
@@ -62,10 +63,8 @@ def jobs_for(name: str, corner: str, net: Path, top: str, work: Path, mpw: dict 
     w = work / name / corner
     out = []
     for i, arc in enumerate(d.arcs):
-        for r, slew in enumerate(conv.slews):
-            out.append(Job(name, corner, f"arc {arc.label} row {r}",
-                           lambda arc=arc, slew=slew, p=w / f"arc{i}_{r}":
-                           measure.arc_row(net, top, d, arc, corner, conv, p, slew)))
+        out.append(Job(name, corner, f"arc {arc.label}",
+                       lambda arc=arc, p=w / f"arc{i}": measure.arc_rows(net, top, d, arc, corner, conv, p)))
     out.append(Job(name, corner, "pins", lambda: measure.pin_caps(net, top, d, corner, conv, w / "pins")))
     out.append(Job(name, corner, "leakage", lambda: measure.leakage(net, top, d, corner, conv, w / "leak")))
     if d.constraints:
@@ -79,9 +78,7 @@ def assemble_cell(name: str, corner: str, results: dict[str, object]) -> measure
     conv = conventions(corner)
     m = measure.Cell(name, corner)
     for arc in d.arcs:
-        rows = []
-        for r in range(len(conv.slews)):
-            rows += results[f"arc {arc.label} row {r}"]
+        rows = results[f"arc {arc.label}"]
         at = measure.ArcTables(arc, conv.slews, conv.load_index(d.drive * conv.max_cap))
         at.tables = measure.tables_from(rows, (len(conv.slews), len(at.loads)))
         m.arcs.append(at)
