@@ -63,12 +63,12 @@ def main(argv: list[str] | None = None) -> int:
         per[cell][1] += sec
         per[cell][2][corner] += sec
     corners = list(run.CORNERS)
-    rows = ["| cell | ngspice runs | " + " | ".join(f"{c} s" for c in corners) + " | job time s |",
+    rows = ["| cell | jobs | " + " | ".join(f"{c} s" for c in corners) + " | job time s |",
             "|---|---:|" + "---:|" * len(corners) + "---:|"]
     for cell, (n, total, byc) in per.items():
         rows.append(f"| {cell} | {n} | " + " | ".join(f"{byc[c]:.1f}" for c in corners) + f" | {total:.1f} |")
     load = os.getloadavg()[0]
-    summary = [f"- library: {len(per)} logic cells, {len(timings)} ngspice runs, {a.jobs} jobs",
+    summary = [f"- library: {len(per)} logic cells, {len(timings)} jobs on {a.jobs} workers",
                f"- wall {wall:.0f} s; child CPU {cpu:.0f} s; on 2 free cores that is >= {cpu / 2:.0f} s "
                f"(budget 600 s)",
                f"- machine: {platform.processor() or platform.machine()}, {os.cpu_count()} cores, load average "

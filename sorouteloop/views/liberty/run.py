@@ -49,6 +49,9 @@ def extracted(name: str, work: Path = WORK) -> tuple[Path, str]:
     return magic.extract(gds, top, d / "rc", mode="rc"), top
 
 
+JOB_WEIGHT = {"arc": 14, "setup/hold": 16}   # ngspice runs x instances, roughly, per kind of job
+
+
 @dataclass
 class Job:
     cell: str
@@ -153,6 +156,9 @@ def characterize(names: list[str] | None = None, corners: tuple[str, ...] = CORN
     log(f"extracted {len(logic)} cells ({time.time() - t0:.1f} s)")
     mpw = {n: mpw_recorded(n) for n in logic}
     todo = [j for n in logic for c in corners for j in jobs_for(n, c, *nets[n], work, mpw[n])]
+    # longest first, so that no long job starts last while the other workers idle
+    size = {n: nets[n][0].stat().st_size for n in logic}
+    todo.sort(key=lambda j: -size[j.cell] * JOB_WEIGHT.get(j.what.split(" ")[0], 1))
     results: dict[tuple[str, str], dict[str, object]] = {}
     omp = os.environ.get("OMP_NUM_THREADS")
     os.environ["OMP_NUM_THREADS"] = "1"  # one thread per ngspice: the pool keeps the cores busy

@@ -16,7 +16,8 @@ from sorouteloop.extract.magic import subckt_ports
 from sorouteloop.simulate import ngspice
 from sorouteloop.views.liberty.kitlib import Conventions
 
-SHORT_SLOT_NS = 1.0      # a slot in which only other pins change (writes, set-up)
+SHORT_SLOT_NS = 0.5      # a slot in which only other pins change (writes, set-up): 2.5x the
+                         # slowest minimum write pulse (190 ps at slow)
 SETTLE_NS = 2.5          # after the slowest ramp, for the output to settle (doubled on a retry)
 SETTLED = 0.05           # a settled node lies within this fraction of VDD of a rail
 STEP_PS = 5.0            # .tran step

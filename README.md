@@ -12,7 +12,9 @@ make test   # the full test suite (what CI runs: .ci/run)
 
 Both set everything up themselves (`PDK=ihp-sg13g2`, `PDK_ROOT` defaults to `/opt/pdk`). A missing
 tool, kit file or a wrong `PDK` stops with one line naming it. Other targets: `make gds`,
-`make png` (layout pictures in `build/png/`), `make bench`, `make rules` (regenerate the rule table).
+`make png` (layout pictures in `build/png/`), `make bench`, `make rules` (regenerate the rule table),
+`make views` (LEF + Liberty into `lib/`), `make study` (crosstalk study), `make size` (sizing loop),
+`make block` (the routed fabric slice).
 
 ## The flow, folder by folder
 
@@ -24,9 +26,12 @@ tool, kit file or a wrong `PDK` stops with one line naming it. Other targets: `m
 | `layout/` | gdstk primitives (`geom.py`), the double-height template (`template.py`), transistor islands (`mos.py`), one generator per cell family in `cells/` with typed, defaulted parameters; the chosen sizes of each cell in `cells/params/<cell>.json` |
 | `schematics/` | hand-written SPICE schematics (topology by hand, sizes from the same parameters) |
 | `extract/` | Magic: DRC and flat extraction (devices, or R + C with `extresist`) |
-| `simulate/` | ngspice with the kit models and `.spiceinit`; one stimulus for ngspice and Icarus |
-| `signoff/` | kit `run_drc.py`, kit KLayout LVS and Magic + Netgen (verdicts parsed: both exit 0 on mismatch), DC test, test structures |
-| `views/` | pictures (and the LEF/Liberty writers) |
+| `simulate/` | ngspice with the kit models and `.spiceinit`; one stimulus for ngspice and Icarus; `crosstalk/`: the coupled-track study |
+| `score/` | what a candidate is worth: toggle rate, energy per transition, area, glitch reduction |
+| `size/` | the sizing loop (Optuna, SQLite study, worker processes, Pareto front, write-back) |
+| `views/` | LEF, Liberty (our characteriser, `views/liberty/`), Verilog models, pictures |
+| `signoff/` | kit `run_drc.py`, kit KLayout LVS and Magic + Netgen (verdicts parsed: both exit 0 on mismatch), DC test, XOR against the kit, damaged copies |
+| `block/` | the fabric slice through OpenROAD-flow-scripts and its checks |
 
 Committed views live in `lib/` (`sorouteloop.v`: the hand-written Verilog models). GDS, extraction
 output and waveforms are built into `build/` and never committed.
@@ -62,6 +67,11 @@ Metal1 pin shapes plus text, each holding a Via1 on a 0.48 µm track.
 | `sorl_tap_1` | well/substrate ties, VSS strap | 2 |
 | `sorl_fill_1/2/4` | rails and wells | 1/2/4 |
 | `sorl_drv_1/2/4` | track driver A → X (non-inverting) | 3/5/7 |
+| `sorl_cfgbit_1` | configuration bit: Q follows D while WE is high, holds while WE is low; Q, QN | 7 |
+| `sorl_mux2_1` | 2:1 routing mux with its bit (D0, WE) inside | 13 |
+| `sorl_mux4_1` | 4:1 routing mux with its two bits (D0, D1, WE) inside, restored output | 21 |
+| `sorl_atap_1` | aggressor tap: A → A_D (two inverters), A_I (one) | 3 |
+| `sorl_rxta_1` | threshold-adjust receiver: Y = V, window from A_D A_I B_D B_I | 15 |
 
 ## Drivers beside the kit (`make bench`, report in `bench/drivers.md`)
 
@@ -80,12 +90,81 @@ extracted 200 µm Metal2 wire plus 4 inputs of `sorl_drv_1`; typ corner shown (s
 Delay and energy match the kit's buffers; the double-height cells are 1.5-1.9x larger (the template
 leaves the upper row of `sorl_drv_1` half empty). The sizing loop works on this trade.
 
-## Checks that must fail when they should
+## Views (`make views` → `lib/`)
 
-- `python -m sorouteloop.signoff.xor_kit`: KLayout XOR of Activ, GatPoly and Metal1 between every cell
-  of ours (whole, and each half row) and every kit cell in R0/MX/MY/R180: no pair may be equal. A kit
-  inverter stacked into a double-height cell is caught (test).
-- `python -m sorouteloop.signoff.damage`: damaged copies made from freshly drawn cells, each with the
-  check that must catch it (Metal1 spacing cut → kit DRC M1.b; the only contact of a gate removed →
-  LVS and simulation; the n1 strap cut → LVS and simulation; no taps → LVS; a well gap → kit DRC; a
-  pin off its track → the pins-on-tracks check). CI fails if one is not caught.
+- `lib/sorouteloop.lef`: the site `sorl_dh` and one MACRO per cell (tap: CORE WELLTAP, fill: CORE
+  SPACER), generated from the cells' GDS: pins from the metal/2 pin shapes and the metal joined to
+  them through Via1, OBS from the other metal. A check puts every LEF pin rectangle back on a drawn
+  shape of its net and layer.
+- `lib/sorouteloop_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`: characterised on the
+  **Magic R+C extraction** of each cell between taps, with the kit Liberty's units, thresholds,
+  templates and index ranges (read from the kit file). Contents: functions, pin capacitances, NLDM
+  delay/transition tables, internal power, leakage per state (after a 10 ms hold, so nodes that
+  only leakage charges reach their DC value), `max_capacitance`; the config bit and the muxes as
+  latches with setup/hold of D vs WE falling and `min_pulse_width` on WE (the write-pulse search's
+  recorded values); the receiver with its arcs from `V`.
+- `lib/sorouteloop.v`: hand-written Verilog models (the bits as level-sensitive storage).
+
+**Characteriser: our own, small, on ngspice batch runs** (`sorouteloop/views/liberty/`). CharLib
+1.0.0 did not run with ngspice 45 as shipped (needs PySpice, treats the slew as a 0–100 % ramp,
+writes `nom_voltage 3.3`, matches cells by substring); lctime was not adopted. Ours batches every
+load of a table row into one transient (one supply per instance, so energies are measured apart),
+runs light and heavy loads apart (10 / 50 ps largest step), measures each arc's rows slowest slew
+first so a longer settling time is found once, and checks that every output settled where an
+energy window starts and ends. Method check on the kit's `sg13g2_buf_1` against the kit's own
+tables: mean differences 1.7–3.5 % (`bench/characterize.py --kit-check`). Speed, whole library at
+three corners on 2 workers: `bench/characterize.md`. Output is deterministic: Magic's parasitics are
+put in one canonical order, so the same layout gives the same numbers.
+
+Checks in CI (`tests/test_views.py`): the committed LEF and Liberty equal freshly regenerated ones;
+OpenSTA reads each Liberty with the kit's and times a path through every cell; one arc per cell is
+re-simulated at a point inside a table cell and lands within 10 %; a cell without a description, a
+pin on no shape, or a characterisation that fails names the cell and arc and leaves `lib/` untouched.
+
+## Crosstalk study (`make study` → `reports/crosstalk.md` + PNGs)
+
+Repeater cases (I)–(V) against `sorl_atap_1` + `sorl_rxta_1` on a drawn and Magic-extracted coupled
+Metal2 track (Metal3 variant), at typ and slow: glitch reduction, delay, energy, area, the 75–95 %
+sweep, the glitch width/amplitude map and the window. The klayout-pex cross-check runs when
+`build/kpex-venv` exists (Python 3.12, see `simulate/crosstalk/kpex.py`).
+
+## Sizing loop (`make size`, `python -m sorouteloop size CELL`)
+
+Every candidate is drawn by the real generator, rule-checked, Magic DRC-checked, extracted (R+C) and
+simulated (typ objectives, slow constraint); scores: toggle rate, energy per transition, area (and
+glitch reduction for the receiver). Optuna study in SQLite (`--resume`), worker processes, failures
+recorded with their reason, Pareto front table and PNG, chosen point written back to
+`layout/cells/params/` and re-signed-off. Reports: `reports/size/`; speed and convergence: `bench/`.
+
+## The block (`make block` → `reports/block.md` + PNG)
+
+A routing-fabric slice using every cell, placed and routed by OpenROAD-flow-scripts (ihp-sg13g2)
+with our LEF/GDS/Liberty and site; checked with `check_placement`, `check_power_grid` (VDD, VSS), 0
+route DRC, the kit DRC and LVS (deep) on the merged GDS, and an Icarus gate-level simulation of the
+routed netlist through every mux path.
+
+## The CI gate (`.ci/run` → `make test`)
+
+Everything above is rebuilt from source and checked on every landing: sign-off of every cell and the
+abutment array, the views, the receiver, the sizing loop's bad-input and resume cases, the block.
+The run prints tables at the end (sign-off, damaged copies, time per stage).
+
+- **No cell equal to a kit cell**: `python -m sorouteloop.signoff.xor_kit`, a KLayout XOR of Activ,
+  GatPoly and Metal1 between every cell of ours (whole, and each half row) and every kit cell in
+  R0/MX/MY/R180; no pair may be equal. A kit inverter stacked into a double-height cell is caught.
+- **Damaged copies** (`python -m sorouteloop.signoff.damage`), made from freshly built cells and
+  views, each with the check that must catch it; one not caught fails CI:
+
+| damaged copy | cell | caught by |
+|---|---|---|
+| Metal1 moved to 0.17 µm (< M1.b) | `sorl_drv_1` | kit DRC, M1.b |
+| the only contact of a gate removed | `sorl_drv_1` | LVS and post-extraction simulation |
+| an inner node cut (n1 strap) | `sorl_drv_4` | LVS and simulation |
+| no taps | `sorl_drv_2` | KLayout LVS |
+| NWell gap to the tap | `sorl_drv_1` | kit DRC |
+| a pin off the routing grid | `sorl_drv_1` | pins-on-tracks check |
+| A0/A1 swapped | `sorl_mux4_1` | LVS or simulation vs the Verilog model |
+| a LEF pin moved off its shape | `sorl_mux2_1` | LEF-vs-GDS check |
+| a Liberty delay table halved | `sorl_drv_2` | re-simulation check |
+| A_D/A_I swapped | `sorl_rxta_1` | the glitch passes to Y (the good copy rejects it) |
+| the adjustment pmos's only contact removed | `sorl_rxta_1` | LVS and the glitch passes |

@@ -1,41 +1,54 @@
 # Characterisation benchmark (bench/characterize.py)
 
-`PDK=ihp-sg13g2 .venv/bin/python bench/characterize.py --jobs 2 --md bench/characterize.md` characterises
-the whole library at typ, slow and fast (into `build/views/bench/`, lib/ untouched) and rewrites this
-file with a per-cell table (ngspice runs, job seconds per corner) and the library's wall and child
-CPU time. `--kit-check` runs only the method check below.
+`PDK=ihp-sg13g2 .venv/bin/python bench/characterize.py --jobs 2` characterises the whole library at
+typ, slow and fast (into `build/views/bench/`, lib/ untouched) and prints a per-cell table (jobs,
+job seconds per corner) and the library's wall and child CPU time. `--kit-check` runs only the
+method check below. (`--md FILE` writes the table alone to FILE.)
 
-## Status (2026-12-16): the full-library table is not measured yet
+## Whole library, three corners, 2 workers (measured 2026-12-16 09:32, 8-core machine otherwise quiet)
 
-The machine was shared with several sizing studies and a CI run (load average 40-78 on 8 cores)
-for the whole session; a full run (411 ngspice jobs, 24 workers) advanced 60 jobs in 16 min and
-was stopped. The numbers below are what could be measured.
+| cell | jobs | typ s | slow s | fast s | job time s |
+|---|---:|---:|---:|---:|---:|
+| sorl_mux4_1 | 18 | 127.4 | 166.4 | 147.1 | 440.9 |
+| sorl_rxta_1 | 9 | 40.3 | 48.0 | 46.1 | 134.4 |
+| sorl_mux2_1 | 12 | 36.0 | 55.1 | 39.7 | 130.8 |
+| sorl_drv_4 | 9 | 12.8 | 12.4 | 11.8 | 37.1 |
+| sorl_cfgbit_1 | 42 | 103.5 | 97.1 | 89.6 | 290.3 |
+| sorl_drv_2 | 9 | 5.0 | 5.2 | 5.4 | 15.6 |
+| sorl_atap_1 | 12 | 11.6 | 13.1 | 10.2 | 34.9 |
+| sorl_drv_1 | 9 | 5.9 | 5.1 | 4.4 | 15.4 |
 
-| measurement | value |
+- **wall 552 s** with 2 workers (budget 600 s on 2 cores); child CPU 1073 s (≥ 536 s on 2 free cores).
+- 8 logic cells, 120 jobs: per corner, one per arc (its 7 slew rows, two ngspice runs each), one for
+  pin capacitances, one for leakage, and for the config bit 8 setup/hold jobs (one coarse and one
+  fine run per data slew).
+
+## What dominated, and what was done (same machine, same day)
+
+| step | effect |
 |---|---|
-| one table row (7 loads, rise + fall) of `sorl_drv_1`, slow and typ, child CPU | 3.5 s each |
-| same, gear at 5 ps (first version) | 2.4 s (typ, lighter load); trap at 10 ps is within 3.5 % of it on delays, transitions and energies, at about half the CPU |
-| hardest row (slow, slew 2.5074 ns, up to max load) of every arc of all 8 logic cells | all converge and settle; energies positive |
-| child CPU of the first 60-70 driver jobs (old settings: one 4 ns slot, retries up to 16 ns) | 1440 s |
-| projection for the library (16 arcs x 7 rows x 3 corners at 3.5-10 s, constraint sweeps of the config bit) | about 2500-3000 CPU s under this load, i.e. 20-25 min on 2 cores: **over the 10 min budget** until re-measured on an idle machine |
+| ngspice ran a second OpenMP thread for its OSDI device loads whatever `OMP_NUM_THREADS` said (`num_threads` defaults to 2); it mostly spun | `set num_threads=1` in our copy of `.spiceinit`: child CPU of one sweep 19.0 -> 12.1 s at equal wall time |
+| leakage: the operating point of 64 mux4 instances (bistable bits) failed gmin stepping and fell back to source stepping, 166 s per corner | no operating point (`uic`), states written from power-up, then a 10 ms hold with gear: 14 s; and correct: the old end-of-slot value was still moving (mux4 10x too high, config bit negative) |
+| every run stepped at 10 ps through its whole length | heavy loads (0.6, 1.0 x max) and constraint sweeps at 50 ps, light loads of slews from 1 ns at 25 ps; reference at 10 ps everywhere: tables within 1 % (max 6.6 % on one transition point), setup within 29 ps |
+| constraint sweeps: 40 instances in one run as long as the slowest data ramp | one run per data slew: setup/hold 206 -> 72 s per corner |
+| each table row retried its too-short settling time on its own (mux4 and atap at slow) | the rows of an arc run slowest slew first and carry the settling time that served |
+| write slots of 1 ns before each arc | 0.5 ns (2.5x the slowest minimum write pulse) |
 
-Runs per corner: one per arc and slew row (the 7 loads in one transient, light and heavy loads
-apart), one for the pin capacitances of a cell, one for its leakage states, and for the config bit
-2 x 4 setup/hold sweeps (coarse 10 + fine 2 x 5 offsets per data slew) plus 4 pulse-width sweeps.
+Before these steps the same run took 1171 s wall (and 1756 s under load), with leakage wrong.
 
 ## Method check against the kit (`--kit-check`)
 
 Our characteriser on the kit's own `sg13g2_buf_1` (kit SPICE netlist, no parasitics), typ, against
-the kit Liberty's tables (trapezoidal, 10 ps, as shipped):
+the kit Liberty's tables (re-run with the settings above):
 
 | sg13g2_buf_1 at typ vs kit Liberty | mean abs diff % | max abs diff % |
 |---|---:|---:|
 | cell_rise | 1.9 | 8.6 |
 | cell_fall | 1.9 | 6.9 |
 | rise_transition | 1.7 | 9.2 |
-| fall_transition | 1.8 | 7.1 |
-| rise_power | 3.5 | 13.3 |
-| fall_power | 2.6 | 13.8 |
+| fall_transition | 1.6 | 7.1 |
+| rise_power | 3.7 | 13.5 |
+| fall_power | 2.7 | 14.3 |
 
 (An earlier version's fall_power was off at the largest loads: the output had not settled inside
 the energy window. This check found it; the window now must start and end within 1 % of the rail.)
