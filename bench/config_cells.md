@@ -1,29 +1,29 @@
 # Configuration bit and routing muxes beside the kit cells
 
-Measured 2026-12-16 by `python bench/config_cells.py` in one run (62 s): Magic R+C extraction of all cells, ngspice with the kit models.
+Measured 2026-12-16 by `python bench/config_cells.py` in one run (65 s): Magic R+C extraction of all cells, ngspice with the kit models.
 Input ramp 50 ps (0-VDD), load 10 fF. Delay data -> output 50 %-50 % (mux: A0 with the bits written to select it; bit/latch: D with WE/GATE high), worst of rise/fall. Energy per output transition from supply and data source, load C*V^2 removed. Leakage: mean of the two settled states (kit row: all its cells). Write: minimum WE/GATE pulse (binary search, simulate/pulse.py).
 
 | corner | cell | area um2 | delay ps (rise/fall) | energy fJ | leakage nW | write ps | area / delay / energy vs kit |
 |---|---|---|---|---|---|---|---|
-| typ | sorl_mux4_1 | 72.6 | 850 (366/850) | 22.11 | 5.59 | 117 | 73% / 334% / 137% |
+| typ | sorl_mux4_1 | 76.2 | 866 (391/866) | 24.06 | 5.68 | 119 | 76% / 340% / 149% |
 | typ | sg13g2_mux4_1 + 2 x sg13g2_dlhq_1 | 99.8 | 255 (219/255) | 16.13 | 48.29 | 94 | |
-| typ | sorl_mux2_1 | 47.2 | 445 (189/445) | 14.10 | 0.12 | 94 | 96% / 296% / 132% |
-| typ | sg13g2_mux2_1 + sg13g2_dlhq_1 | 49.0 | 150 (121/150) | 10.66 | 25.86 | 94 | |
+| typ | sorl_mux2_1 | 47.2 | 447 (190/447) | 14.19 | 0.12 | 94 | 96% / 297% / 133% |
+| typ | sg13g2_mux2_1 + sg13g2_dlhq_1 | 49.0 | 150 (121/150) | 10.66 | 25.87 | 94 | |
 | typ | sorl_cfgbit_1 | 25.4 | 163 (163/94) | 15.01 | 3.48 | 90 | 82% / 68% / 67% |
 | typ | sg13g2_dlhq_1 | 30.8 | 239 (239/206) | 22.52 | 20.50 | 94 | |
-| slow | sorl_mux4_1 | 72.6 | 1605 (551/1605) | 17.03 | 10.52 | 190 | 73% / 402% / 131% |
+| slow | sorl_mux4_1 | 76.2 | 1641 (589/1641) | 18.50 | 11.08 | 192 | 76% / 411% / 143% |
 | slow | sg13g2_mux4_1 + 2 x sg13g2_dlhq_1 | 99.8 | 399 (352/399) | 12.98 | 59.16 | 148 | |
-| slow | sorl_mux2_1 | 47.2 | 850 (293/850) | 11.21 | 0.88 | 152 | 96% / 364% / 130% |
-| slow | sg13g2_mux2_1 + sg13g2_dlhq_1 | 49.0 | 233 (189/233) | 8.62 | 31.62 | 148 | |
+| slow | sorl_mux2_1 | 47.2 | 854 (294/854) | 11.29 | 0.88 | 152 | 96% / 366% / 131% |
+| slow | sg13g2_mux2_1 + sg13g2_dlhq_1 | 49.0 | 233 (189/233) | 8.62 | 31.63 | 148 | |
 | slow | sorl_cfgbit_1 | 25.4 | 269 (269/152) | 12.43 | 4.02 | 146 | 82% / 73% / 69% |
 | slow | sg13g2_dlhq_1 | 30.8 | 369 (369/322) | 17.96 | 24.60 | 148 | |
 
 Output swing at slow (settled, VDD 1.08 V): sorl_mux4_1 0.0 mV / 1.080 V; sorl_mux2_1 0.0 mV / 1.080 V; sorl_cfgbit_1 0.0 mV / 1.080 V.
 
 Targets for sorl_mux4_1 against the kit combination (typ):
-- area: 73% of the kit (target <= 40%): MISSED
-- delay: 334% of the kit (target <= 100%): MISSED
-- energy: 137% of the kit (target <= 70%): MISSED
+- area: 76% of the kit (target <= 40%): MISSED
+- delay: 340% of the kit (target <= 100%): MISSED
+- energy: 149% of the kit (target <= 70%): MISSED
 
 Where we are and why:
 - sorl_cfgbit_1 (7 transistors: cross-coupled pair with 0.30 um pmos, pass write device, two-device
