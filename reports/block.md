@@ -33,29 +33,29 @@ routed parasitics (`6_final.spef`) against a virtual clock on every input and ou
 | die (um) | 80 x 80 |
 | die area (um2) | 6400 |
 | core area (um2) | 1355.360 |
-| utilisation (cells + taps in the core) | 0.356 |
+| utilisation (cells + taps in the core) | 0.359 |
 | instances (logic + taps) | 28 |
-| routed wirelength (um) | 689 |
+| routed wirelength (um) | 684 |
 | virtual clock period (ns) | 2.000 |
-| worst slack typ (ns) | 0.531 |
-| longest path typ | TIN[3] -> TOUT[0], arrival 1.269 ns |
-| worst slack slow (ns) | -0.327 |
-| longest path slow | TIN[0] -> TOUT[0], arrival 2.127 ns |
-| our cells | sorl_atap_1 x2, sorl_cfgbit_1 x2, sorl_drv_1 x7, sorl_drv_2 x2, sorl_drv_4 x2, sorl_fill_1 x11, sorl_fill_2 x6, sorl_fill_4 x44, sorl_mux2_1 x1, sorl_mux4_1 x1, sorl_rxta_1 x1, sorl_tap_1 x10 |
+| worst slack typ (ns) | 0.519 |
+| longest path typ | TIN[0] -> TOUT[0], arrival 1.281 ns |
+| worst slack slow (ns) | -0.357 |
+| longest path slow | TIN[0] -> TOUT[0], arrival 2.157 ns |
+| our cells | sorl_atap_1 x2, sorl_cfgbit_1 x2, sorl_drv_1 x7, sorl_drv_2 x2, sorl_drv_4 x2, sorl_fill_1 x12, sorl_fill_2 x7, sorl_fill_4 x43, sorl_mux2_1 x1, sorl_mux4_1 x1, sorl_rxta_1 x1, sorl_tap_1 x10 |
 | kit cells | none |
 
 | stage | seconds |
 |---|---|
-| orfs | 80 |
+| orfs | 78 |
 | placement+power | 0 |
 | route_drc | 0 |
 | instances | 0 |
 | gate_level | 0 |
-| kit_lvs | 9 |
-| kit_drc | 51 |
+| kit_lvs | 10 |
+| kit_drc | 57 |
 | sta_typ | 0 |
 | sta_slow | 0 |
 | picture | 0 |
-| total | 141 |
+| total | 146 |
 
 ![routed block](block.png)
