@@ -39,7 +39,7 @@ png: venv
 	$(PY) -m sorouteloop png
 
 test: venv check-tools
-	$(PY) -m pytest -q -rs --durations=30
+	JOBS=$(JOBS) $(PY) -m pytest -q -rs --durations=30
 
 bench: venv check-tools
 	$(PY) bench/drivers.py

@@ -14,7 +14,8 @@ _START = time.time()
 
 @pytest.fixture(scope="session")
 def jobs():
-    return int(os.environ.get("JOBS", os.cpu_count() or 2))
+    # the cores this process may use (taskset, CI limits), not the machine's
+    return int(os.environ.get("JOBS", len(os.sched_getaffinity(0)) or 2))
 
 
 @pytest.fixture(scope="session")

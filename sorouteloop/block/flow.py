@@ -54,7 +54,7 @@ add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 
 def num_cores() -> int:
     """Threads for OpenROAD: JOBS from the environment (as make and the tests), else every core."""
-    return int(os.environ.get("JOBS") or os.cpu_count() or 2)
+    return int(os.environ.get("JOBS") or len(os.sched_getaffinity(0)) or 2)
 
 
 def liberty(corner: str) -> Path:
