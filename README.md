@@ -168,3 +168,8 @@ The run prints tables at the end (sign-off, damaged copies, time per stage).
 | a Liberty delay table halved | `sorl_drv_2` | re-simulation check |
 | A_D/A_I swapped | `sorl_rxta_1` | the glitch passes to Y (the good copy rejects it) |
 | the adjustment pmos's only contact removed | `sorl_rxta_1` | LVS and the glitch passes |
+
+Measured 2026-12-16 on a clean clone pinned to two CPUs (`taskset -c 0,1 .ci/run`, venv set-up
+included): 171 tests pass in 26 min 54 s; the longest stages are the Liberty regeneration (669 s),
+sign-off (252 s), damaged copies (181 s), the sizing loop's tests (173 s), the receiver (165 s)
+and the block (112 s).
