@@ -42,13 +42,8 @@ def test_lef_every_cell_and_site():
 
 
 def test_lef_check_finds_a_moved_pin(tmp_path, gds_dir):
-    text = lef.LEF_FILE.read_text()
-    pins = lef.parse_pins(text)
-    layer, r = pins["sorl_drv_1"]["A"][0]
-    old = "RECT " + " ".join(lef._num(v) for v in r) + " ;"
-    new = "RECT " + " ".join(lef._num(v + 2.0) for v in r) + " ;"
     bad = tmp_path / "bad.lef"
-    bad.write_text(text.replace(old, new, 1))
+    bad.write_text(lef.move_pin(lef.LEF_FILE.read_text(), "sorl_drv_1", "A", 2.0))
     problems = lef.check(bad, gds_dir)
     assert any(p.startswith("sorl_drv_1.A:") for p in problems), problems
 

@@ -193,10 +193,9 @@ def check_lef_pin(name: str, cd: CellDraw, work: Path) -> tuple[bool, str]:
     gds = work / f"{name}.gds"
     cd.write(gds)
     text = lef.LEF_FILE.read_text()
-    pin, (_, r) = next((p, rects[0]) for p, rects in lef.parse_pins(text)[name].items() if p not in pins.SUPPLIES)
-    old = "RECT " + " ".join(lef._num(v) for v in r) + " ;"
+    pin = next(p for p in lef.parse_pins(text)[name] if p not in pins.SUPPLIES)
     bad = work / "moved.lef"
-    bad.write_text(text.replace(old, "RECT " + " ".join(lef._num(v + 2.0) for v in r) + " ;", 1))
+    bad.write_text(lef.move_pin(text, name, pin, 2.0))
     before = [p for p in lef.check(lef.LEF_FILE, work) if p.startswith(f"{name}.")]
     after = [p for p in lef.check(bad, work) if p.startswith(f"{name}.{pin}:")]
     caught = not before and bool(after)

@@ -237,6 +237,14 @@ def parse_pins(lef_text: str) -> dict[str, dict[str, list[tuple[str, tuple[float
     return out
 
 
+def move_pin(lef_text: str, cell: str, pin: str, dx: float) -> str:
+    """The LEF text with the first rectangle of ``cell``'s ``pin`` moved by ``dx`` um (a damaged
+    copy for the check below)."""
+    _, r = parse_pins(lef_text)[cell][pin][0]
+    old = "RECT " + " ".join(_num(v) for v in r) + " ;"
+    return lef_text.replace(old, "RECT " + " ".join(_num(v + dx) for v in r) + " ;", 1)
+
+
 def check(lef: Path, gds_dir: Path) -> list[str]:
     """Problems where a LEF pin rectangle does not lie on a drawn shape of its net and layer.
 

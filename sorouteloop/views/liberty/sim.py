@@ -99,7 +99,6 @@ def _pwl(levels: list[int], starts: list[float], ramp: float, vdd: float, shifts
     return " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts)
 
 
-
 def deck(netlist: Path, top: str, corner: ngspice.Corner, conv: Conventions, inputs: list[str],
          outputs: list[str], instances: list[Instance], starts: list[float], tstop: float,
          fast_slew: float, hold: bool = False, tmax_ps: float = TMAX_PS) -> tuple[str, list[str]]:
