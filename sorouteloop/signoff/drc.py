@@ -12,6 +12,11 @@ from sorouteloop import kit
 
 CRASH_RETRIES = 2
 HANG_S = 600    # a small structure takes 12-60 s; a KLayout worker that spins past this has hung
+# KLayout 0.30.8 crashes (signal 11, a race in the compound-operation cache; KLayout issue #1907
+# "iHP DRC causes segfaults randomly") in about half of the threaded runs of the kit's
+# sg13g2_maximal deck on our abutment array. One thread never crashed and costs no time on cells
+# (41-48 s vs 40-51 s on the array, 8 cores). The runner's --density_thr sets the deck's threads.
+DRC_THREADS = 1
 
 
 def _run_killable(cmd: list[str]) -> str:
@@ -64,12 +69,12 @@ def run(gds: Path, top: str, run_dir: Path, mode: str = "full") -> DrcResult:
     """Run the kit's DRC on ``gds`` (top cell ``top``) into ``run_dir``; count the report's items.
 
     The runner exits 1 on violations: the count from the report is what decides, and a run that
-    writes no report is an error, never a pass. KLayout's multi-threaded deck has been seen to
-    crash (exit 11) under load; such a run is repeated, never counted."""
+    writes no report is an error, never a pass. A run that crashes or hangs (KLayout, see
+    DRC_THREADS) is repeated, never counted."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [kit.klayout_python(), str(kit.drc_runner()), f"--path={gds}", f"--topcell={top}",
-           "--no_density", f"--run_dir={run_dir}"]
+           "--no_density", f"--density_thr={DRC_THREADS}", f"--run_dir={run_dir}"]
     for attempt in range(1, CRASH_RETRIES + 2):
         for old in run_dir.glob("*.lyrdb"):  # a stale report must never count
             old.unlink()
@@ -80,6 +85,8 @@ def run(gds: Path, top: str, run_dir: Path, mode: str = "full") -> DrcResult:
         if reports and not crashed:
             by_rule = count_lyrdb(reports[-1])
             return DrcResult(Path(gds), top, sum(by_rule.values()), by_rule, reports[-1])
-    tail = log.strip().splitlines()[-2:]
+    lines = log.strip().splitlines()
+    tail = [ln for ln in lines if "Signal number" in ln or "exit status" in ln or "killed after" in ln]
+    tail = tail[-2:] or lines[-2:]
     raise RuntimeError(f"kit DRC did not finish for {top} ({attempt} tries, log {run_dir}/run_drc.log): "
-                       + " | ".join(t[:200] for t in tail))
+                       + " | ".join(t[-200:] for t in tail))
