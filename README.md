@@ -52,7 +52,9 @@ Metal1 pin shapes plus text, each holding a Via1 on a 0.48 µm track.
 `python -m sorouteloop signoff [cells] [--jobs N]` → `build/signoff/summary.md`:
 
 - kit `run_drc.py --no_density` (full deck) on `[tap | cell | tap]`, and on an abutment array of all
-  cells in four rows (R0, MX, MY, R180), shifted so different cells meet across rails;
+  cells in four rows (R0, MX, MY, R180), shifted so different cells meet across rails. It runs with
+  `--density_thr=1`: KLayout 0.30.8 segfaults in about half of the threaded runs of the kit's
+  `sg13g2_maximal` deck on the array (KLayout issue #1907); one thread takes the same time here;
 - KLayout LVS (kit deck) and Magic + Netgen against the hand-written schematic, tap-wrapped;
 - Magic R+C extraction, ngspice at typ (mos_tt, 1.2 V, 25 °C) and slow (mos_ss, 1.08 V, 125 °C):
   the same vectors in Icarus on `lib/sorouteloop.v` must give the same value at every sample, and
