@@ -3,9 +3,8 @@
 Each logic cell is extracted once (Magic R+C of the cell between two taps, as sign-off simulates
 it); then each arc's table rows at one corner (two ngspice runs per slew row), the pin
 capacitances, the leakage and the constraint sweeps of storage cells are jobs on a pool of
-``jobs`` workers, with progress
-on stdout. Nothing is written unless every cell at every corner succeeded; each file is written
-to a temporary name and renamed.
+``jobs`` workers, with progress on stdout. Nothing is written unless every cell at every corner
+succeeded; each file is written to a temporary name and renamed.
 
     python -m sorouteloop.views.liberty [--jobs N] [--out lib] [--corners typ slow fast]
 """
